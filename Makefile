@@ -1,0 +1,40 @@
+# postcoilregulator
+
+PYTHON ?= python3
+SEED ?= 7
+CORNER ?= slow
+
+.PHONY: all build test typ corners testmode sweeps logic layout model datasheet signoff clean
+
+all: build
+
+build:
+	$(PYTHON) scripts/build_cosim.py
+	$(PYTHON) scripts/build_gates.py
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+typ: build
+	$(PYTHON) scripts/simulate.py loop --corner tt --at temp=27 --out typ
+
+corners: build
+	$(PYTHON) scripts/simulate.py loop rectifier startup coldstart testmode setpoint --corner slow,fast --seed $(SEED) --out corners
+
+testmode: build
+	$(PYTHON) scripts/simulate.py testmode --corner $(CORNER) --out testmode
+
+sweeps:
+	$(PYTHON) scripts/sweeps.py
+
+logic:
+	$(PYTHON) scripts/logic_bench.py
+
+signoff: build
+	signoff run signoff/postcoilregulator.toml
+
+layout model datasheet:
+	$(PYTHON) scripts/not_built.py $@
+
+clean:
+	rm -rf build
