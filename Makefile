@@ -4,7 +4,7 @@ PYTHON ?= python3
 SEED ?= 7
 CORNER ?= slow
 
-.PHONY: all build test typ corners testmode sweeps logic layout model datasheet signoff clean
+.PHONY: all build test unit typ corners testmode sweeps logic layout model datasheet clean
 
 all: build
 
@@ -12,8 +12,12 @@ build:
 	$(PYTHON) scripts/build_cosim.py
 	$(PYTHON) scripts/build_gates.py
 
-test:
-	$(PYTHON) -m pytest -q tests
+test: build
+	$(PYTHON) -m pytest tests
+	$(PYTHON) scripts/signoff_all.py
+
+unit:
+	$(PYTHON) -m pytest tests
 
 typ: build
 	$(PYTHON) scripts/simulate.py loop --corner tt --at temp=27 --out typ
@@ -29,9 +33,6 @@ sweeps:
 
 logic:
 	$(PYTHON) scripts/logic_bench.py
-
-signoff: build
-	signoff run signoff/postcoilregulator.toml
 
 layout model datasheet:
 	$(PYTHON) scripts/not_built.py $@

@@ -27,10 +27,10 @@ xr a b bn rhigh w=0.5u l=85u
 * M2 diode: 24 units, L/W 21
 xm2a VOUT VOUT m2a VSS setpoint_stack
 xm2b m2a VOUT m2b VSS setpoint_stack
-xm2c m2b VOUT XI VSS setpoint_stack
+xm2c m2b VOUT mid VSS setpoint_stack
 
 * M1 triode: 48 units, gamma 0.5 so m = 0.42
-xm1a XI VOUT m1a VSS setpoint_stack
+xm1a mid VOUT m1a VSS setpoint_stack
 xm1b m1a VOUT m1b VSS setpoint_stack
 xm1c m1b VOUT m1c VSS setpoint_stack
 xm1d m1c VOUT m1d VSS setpoint_stack
@@ -38,7 +38,7 @@ xm1e m1d VOUT m1e VSS setpoint_stack
 xm1f m1e VOUT VSS VSS setpoint_stack
 
 * Alpha-leg diode: subthreshold, so the divider current enters only as a logarithm
-xmd VOUT VOUT TOP VSS sg13_lv_nmos w=30u l=0.13u ng=1 as=3.15p ad=2.7p ps=37.8u pd=32.4u
+xmd VOUT VOUT TOP VSS sg13_lv_nmos w=37u l=0.13u ng=1 as=12.6p ad=12.6p ps=74.7u pd=74.7u
 
 * R2, 12 segments
 xr2a TOP r2a VSS setpoint_segment
@@ -60,8 +60,13 @@ xr1b r1a r1b VSS setpoint_segment
 xr1c r1b r1c VSS setpoint_segment
 xr1d r1c VSS VSS setpoint_segment
 
-* Filters: 150 ns on alpha, settled well inside one cycle
-xca ALPHA VSS cap_cmim w=11.5u l=11.5u
-xcx XI VSS cap_cmim w=11.5u l=11.5u
+* Xi source resistance equal to the divider's, so latch kickback moves both inputs alike
+xrxa mid rxa VSS setpoint_segment
+xrxb rxa rxb VSS setpoint_segment
+xrxc rxb XI VSS setpoint_segment
+
+* Filters: 0.5 pF each, about 400 ns
+xca ALPHA VSS cap_cmim w=18u l=18u
+xcx XI VSS cap_cmim w=18u l=18u
 
 .ends setpoint

@@ -1,0 +1,41 @@
+* Cold-start bench
+
+.include ../ip/postcoilregulator.sp
+.include ../build/logic/control.sp
+
+* Coil: source through 1 ohm, board tank across the terminals
+vcoil srcp srcn SIN(0 {coil_peak} 10MEG)
+rsource srcp coilp 1
+rfloat srcn 0 10MEG
+lcoil coilp tank 2u
+rcoil tank srcn 0.5
+ctank coilp srcn 127p
+
+* Phases
+vph1 ph1s 0 PULSE(0 {vdd} 0 2n 2n 98n 1u)
+rph1 ph1s ph1 100
+vph2 ph2s 0 PULSE(0 {vdd} 110n 2n 2n 778n 1u)
+rph2 ph2s ph2 100
+vtest tests 0 0
+rtest tests test 100
+
+* Board parts from 0 V, 2 kohm load
+crect vrect 0 200n IC=0
+lbuck lx lbuck 4.7u
+rbuck lbuck vout 1.48
+cout vout 0 100n IC=0
+rload vout 0 2k
+
+xdut coilp srcn vrect lx vout 0 ph1 ph2 test trip postcoilregulator
+
+.control
+set num_threads=1
+save v(vout) v(vrect)
+tran 1n 180u uic
+meas tran tcross when v(vout)=0.84 rise=1
+meas tran vout_peak_v max v(vout)
+let cold_start_us = tcross * 1e6
+echo "cold_start_us = $&cold_start_us"
+echo "vout_peak_v = $&vout_peak_v"
+.endc
+.end

@@ -1,0 +1,39 @@
+* Test-mode trip bench
+
+.include ../ip/postcoilregulator.sp
+.include ../build/logic/control.sp
+
+* Coil: source through 1 ohm, board tank across the terminals
+vcoil srcp srcn SIN(0 {coil_peak} 10MEG)
+rsource srcp coilp 1
+rfloat srcn 0 10MEG
+lcoil coilp tank 2u
+rcoil tank srcn 0.5
+ctank coilp srcn 127p
+
+* Phases, TEST high through 100 ohm
+vph1 ph1s 0 PULSE(0 {vdd} 0 2n 2n 98n 1u)
+rph1 ph1s ph1 100
+vph2 ph2s 0 PULSE(0 {vdd} 110n 2n 2n 778n 1u)
+rph2 ph2s ph2 100
+vtest tests 0 PWL(0 0 0.5u 0 0.502u {vrail})
+rtest tests test 100
+
+* Tester ramps VOUT from 0.8 to 1.2 V in 100 us
+vtester tester 0 PWL(0 0.8 2u 0.8 102u 1.2)
+rtester tester vout 10
+crect vrect 0 200n IC={vrect_start}
+lbuck lx lbuck 4.7u
+rbuck lbuck vout 1.48
+cout vout 0 100n IC=0.8
+iload vout 0 {load_ma * 1m}
+
+xdut coilp srcn vrect lx vout 0 ph1 ph2 test trip postcoilregulator
+
+.control
+set num_threads=1
+save v(vout) v(trip) v(ph1) v(lx)
+tran 2n 103u uic
+wrdata $WAVES v(vout) v(trip) v(ph1) v(lx)
+.endc
+.end

@@ -1,0 +1,74 @@
+Design notes
+============
+
+Each entry is a design failure met while building the first cut, with its
+cause and its fix. Figures are schematic simulations with ngspice 45 on the
+kit's models, from the run named in each entry.
+
+Set-point spread as specified
+-----------------------------
+
+The set-point was first built exactly as specified: the rhigh divider straight
+from VOUT (R1 of 3, R2 of 13 equal 250 kohm segments) against the stacked
+nMOS pair, with the latch and filters of the final core. The setpoint bench
+(``signoff sim ... setpoint --corner C --at temp=T --samples 0``) gave these
+trips:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip, as specified (V)
+     - Trip, subthreshold alpha-leg diode (V)
+   * - tt, 27 C
+     - 1.002
+     - 1.011
+   * - ss, 0 C
+     - 1.206
+     - 1.131
+   * - ss, 70 C
+     - 1.116
+     - 1.131
+   * - ff, 0 C
+     - 0.850
+     - 0.852
+   * - ff, 70 C
+     - 0.740
+     - 0.844
+
+Cause: with both gates at VOUT the crossing follows the pair's threshold in
+proportion (about 2:1 in VOUT), and the threshold also falls with temperature.
+The ss and ff models of sg13_lv_nmos move the threshold by about 63 mV at
+L = 0.13 um and 50 mV at L = 1 um, so the spread (466 mV) cannot fit the
+window.
+
+Fix: a diode-connected sg13_lv_nmos is placed between VOUT and the top of the
+divider (R1 of 4, R2 of 12 segments). It is 37/0.13 um and carries only the
+divider's 0.17 uA, so it runs about 200 mV below its threshold. There the
+divider current (and with it the absolute rhigh value and the mobility) enters
+only through a logarithm, and the diode's falling VGS cancels the pair's
+temperature drift at typical. The spread falls to 287 mV. It still does not fit
+the window at the process corners (ff trips near 0.84 V), so rows vout_low and
+vout_high stay open at the fast corner.
+
+Crossing rhigh against the MOS corners (static crossing, DC sweep of the
+set-point alone, diode 30/0.13 um) moved the trip by 35 mV at ff, 70 C (0.816 V
+with bcs rhigh, 0.848 V with wcs) and by 26 mV at ss, 0 C.
+
+Latch kickback
+--------------
+
+The first latch tripped 26 mV (tt) to 42 mV (ss, 0 C) below the static crossing
+of alpha and xi. Cause: the input pair's gate charge kicks both inputs by about
+120 mV when the tail turns on, and alpha (750 kohm from the divider) recovered
+far more slowly than xi (the pair's midpoint). Fix: xi is taken through
+three rhigh segments of its own, so both inputs see the same source resistance,
+and both filters were raised to 0.5 pF. The remaining offset is +6 to +8 mV at
+every corner.
+
+Set-point current
+-----------------
+
+The set-point draws 0.95 uA at VOUT = 1.0 V (0.78 uA in the pair, 0.17 uA in the
+divider), over its 0.8 uA share of the budget. The control-current row (2 uA) is
+still met; longer stacks would trade area for current.

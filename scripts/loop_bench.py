@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+"""Closed-loop bench"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from postcoil import bench, loop  # noqa: E402
+from postcoil.waves import read_wrdata  # noqa: E402
+
+VECTORS = ["vout", "vrect", "coilp", "coiln", "isense", "lx", "hsg", "lsg", "ph1"]
+DEVICES = [("hsg", "vrect", "lx"), ("lsg", "0", "lx")]
+SETTLE = 20e-6
+STOP = 50e-6
+LIMIT_PCT = 2.0
+ATTEMPTS = 4
+R_GUESS = 400.0
+
+
+def attempt(folder, number, vrect_start, vout_start):
+    waves_file = folder / f"loop{number}.txt"
+    text = bench.render("benches/loop.sp", {"vrect_start": f"{vrect_start:.4f}", "vout_start": f"{vout_start:.4f}"},
+                        {"TSTOP": f"{STOP:g}", "WAVES": waves_file.name})
+    bench.run(text, folder, f"loop{number}")
+    return read_wrdata(waves_file, VECTORS)
+
+
+def settle(folder):
+    """Run the loop until both capacitors are settled; return its figures and waves."""
+    peak = bench.condition("coil_peak")
+    load = bench.condition("load_ma") * 1e-3
+
+    # Start near the loaded rectifier level and the set-point
+    vrect_start = 0.93 * peak - 300.0 * load
+    vout_start = 1.0
+    history = []
+    for number in range(1, ATTEMPTS + 1):
+        print(f"loop: attempt {number}, VRECT from {vrect_start:.4f} V, VOUT from {vout_start:.4f} V", flush=True)
+        waves = attempt(folder, number, vrect_start, vout_start)
+        result = loop.measure(waves, load, SETTLE, DEVICES)
+        print(f"loop: capacitor currents {result['rect_cap_pct']:+.2f} % (VRECT), "
+              f"{result['out_cap_pct']:+.2f} % (VOUT) of the load", flush=True)
+        if abs(result["rect_cap_pct"]) <= LIMIT_PCT and abs(result["out_cap_pct"]) <= LIMIT_PCT:
+            return result, waves
+
+        # Restart from corrected levels: secant on the VRECT net current
+        current = result["rect_cap_pct"] * load / 100
+        history.append((vrect_start, current))
+        if len(history) >= 2 and history[-1][1] != history[-2][1]:
+            (v1, i1), (v2, i2) = history[-2], history[-1]
+            vrect_start = v2 - i2 * (v2 - v1) / (i2 - i1)
+        else:
+            vrect_start = result["vrect_mean_v"] + current * R_GUESS
+        vout_start = result["vout_mean_v"]
+    sys.exit(f"loop: capacitor currents above {LIMIT_PCT} % of the load after {ATTEMPTS} attempts")
+
+
+def main():
+    result, _ = settle(Path(bench.environment("SIGNOFF_DIR")))
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,31 @@
+#!/usr/bin/env python3
+"""Sign-off of every configuration"""
+
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def main():
+    configs = sorted(path for path in (ROOT / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml"))
+    if not configs:
+        sys.exit("signoff: no configuration in signoff/")
+    failed = []
+    for config in configs:
+        relative = config.relative_to(ROOT)
+        print(f"signoff: run {relative}", flush=True)
+        start = time.monotonic()
+        result = subprocess.run(["signoff", "run", str(relative)], cwd=ROOT)
+        print(f"signoff: {relative} took {time.monotonic() - start:.0f} s wall time, exit {result.returncode}",
+              flush=True)
+        if result.returncode != 0:
+            failed.append(str(relative))
+    if failed:
+        sys.exit(f"signoff: failed: {', '.join(failed)}")
+
+
+if __name__ == "__main__":
+    main()

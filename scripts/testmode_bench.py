@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+"""Test-mode bench"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from postcoil import bench, figures  # noqa: E402
+from postcoil.waves import read_wrdata  # noqa: E402
+
+import loop_bench  # noqa: E402
+
+
+def main():
+    folder = Path(bench.environment("SIGNOFF_DIR"))
+    load = bench.condition("load_ma") * 1e-3
+
+    # Closed loop first: its lowest VOUT after settling
+    result, waves = loop_bench.settle(folder)
+    keep = waves["time"] >= loop_bench.SETTLE
+    loop_minimum = float(np.min(waves["vout"][keep]))
+    print(f"testmode: closed-loop VOUT minimum {loop_minimum:.4f} V", flush=True)
+
+    # Then test mode: TRIP as the tester ramps VOUT
+    text = bench.render("benches/testmode.sp", {"vrect_start": f"{result['vrect_mean_v']:.4f}"},
+                        {"WAVES": "testmode.txt"})
+    bench.run(text, folder, "testmode")
+    ramp = read_wrdata(folder / "testmode.txt", ["vout", "trip", "ph1", "lx"])
+    vdd = bench.condition("vdd")
+    edges = figures.crossings(ramp["time"], ramp["ph1"], vdd / 2, "rise")
+    high = [t for t in edges if np.interp(t + 50e-9, ramp["time"], ramp["trip"]) > 0.5 * np.interp(t, ramp["time"], ramp["vout"])]
+    if not high:
+        sys.exit("testmode: TRIP never rose during the ramp")
+    trip = float(np.interp(high[0], ramp["time"], ramp["vout"]))
+    switching = float(np.max(np.abs(ramp["lx"] - np.median(ramp["lx"]))))
+    print(f"test_trip_v = {trip:.6g}")
+    print(f"loop_minimum_v = {loop_minimum:.6g}")
+    print(f"lx_swing_in_test_v = {switching:.6g}")
+    print(f"trip_error_mv = {abs(trip - loop_minimum) * 1e3:.6g}")
+    del load
+
+
+if __name__ == "__main__":
+    main()
