@@ -66,9 +66,45 @@ three rhigh segments of its own, so both inputs see the same source resistance,
 and both filters were raised to 0.5 pF. The remaining offset is +6 to +8 mV at
 every corner.
 
+Latch offset
+------------
+
+With 8/1 um input devices and 1/0.5 um cross-coupled pairs the latch alone had
+an input-referred offset sigma of 6.2 mV (10 mismatch samples, ideal inputs at
+0.2 V, VOUT = 1.0 V, bisection on the decision), which the 0.12 slope
+difference at the crossing turns into about 50 mV at VOUT. Cause: the input
+pair ran in strong inversion behind a strong tail switch, so its gain was low
+and the offsets of the cross-coupled pairs and reset switches reached the
+input almost undivided. A larger input pair alone did little, and a long
+cross-coupled pMOS pair made it worse (31 mV).
+
+Fix: the tail is starved (0.5/1 um), which moves the 16/1 um input pair near
+weak inversion, the cross-coupled nMOS pair is 8/2 um and the reset switches
+are 1.2/0.52 um. The offset sigma fell to 0.88 mV at 0.49 uA, against 1.45 mV
+and 1.94 uA for the same latch with a 16/4 um input pair and a strong tail.
+
 Set-point current
 -----------------
 
 The set-point draws 0.95 uA at VOUT = 1.0 V (0.78 uA in the pair, 0.17 uA in the
-divider), over its 0.8 uA share of the budget. The control-current row (2 uA) is
-still met; longer stacks would trade area for current.
+divider), over its 0.8 uA share of the budget. With the latch, the core takes
+1.42 uA at typical (setpoint bench), still inside the 2 uA control-current row.
+Longer stacks would trade area for current.
+
+Set-point mismatch
+------------------
+
+The setpoint bench gave a trip sigma of 34.6 mV at typical, 0 C (30 samples).
+A DC sweep of the set-point alone gave 26 mV with MOS mismatch only and 6 mV
+with resistor mismatch only, so the 0.15/0.13 um pair units dominate. Four
+times the unit width cut it to 16 mV at twice the current. The 3-sigma goals
+need about a quarter of the present sigma, which at the same current means
+units of twice the width in stacks of twice the length.
+
+Convergence
+-----------
+
+One mismatch sample of the setpoint bench stopped with 'timestep too small' at
+the PH2 edge while the latch sat at its balance point. The option cshunt=1e-17
+(0.01 fF on every node) lets it through and left the typical trip unchanged
+(1.0083 V), so it is set for every simulation.

@@ -5,7 +5,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-OPTIONS = ".option method=gear reltol=1e-4"
+OPTIONS = ".option method=gear reltol=1e-4 cshunt=1e-17"
 
 
 class BenchError(RuntimeError):

@@ -26,6 +26,15 @@ def attempt(folder, number, vrect_start, vout_start):
     return read_wrdata(waves_file, VECTORS)
 
 
+def crossing(folder):
+    """The set-point's static crossing at this corner, from a DC sweep."""
+    text = bench.run(bench.render("benches/crossing.sp", {}, {}), folder, "crossing")
+    for line in text.splitlines():
+        if line.startswith("crossing_v = "):
+            return float(line.split("=")[1])
+    raise bench.BenchError("the set-point has no static crossing")
+
+
 def settle(folder):
     """Run the loop until both capacitors are settled; return its figures and waves."""
     peak = bench.condition("coil_peak")
@@ -33,7 +42,7 @@ def settle(folder):
 
     # Start near the loaded rectifier level and the set-point
     vrect_start = 0.93 * peak - 300.0 * load
-    vout_start = 1.0
+    vout_start = crossing(folder)
     history = []
     for number in range(1, ATTEMPTS + 1):
         print(f"loop: attempt {number}, VRECT from {vrect_start:.4f} V, VOUT from {vout_start:.4f} V", flush=True)
