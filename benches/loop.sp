@@ -1,7 +1,7 @@
 * Closed-loop bench
 
 .include ../ip/analog.sp
-.include ../build/logic/control_cosim.sp
+.include ../build/logic/control.sp
 
 * Coil: source through 1 ohm, board tank across the terminals
 vcoil srcp srcn SIN(0 {coil_peak} 10MEG)
@@ -28,12 +28,16 @@ cout vout 0 100n IC={vout_start}
 iload vout 0 {load_ma * 1m}
 
 xdut coilp coiln vrect lx vout 0 ph1 ph2 skip above analog
-xcontrol above ph1 test skip trip vout 0 control_cosim
+xcontrol above ph1 test skip trip vout 0 control
+
+* Looser step control: the rectifier alone needs over 2000 time points a
+* microsecond at reltol=1e-4, and the loop runs for tens of microseconds
+.option reltol=1e-3 trtol=30
 
 .control
 set num_threads=1
-save v(vout) v(vrect) v(coilp) v(coiln) i(vsense) v(lx) v(xdut.xbuck.hsg) v(xdut.xbuck.lsg) v(ph1)
-tran 1n $TSTOP uic
-wrdata $WAVES v(vout) v(vrect) v(coilp) v(coiln) i(vsense) v(lx) v(xdut.xbuck.hsg) v(xdut.xbuck.lsg) v(ph1)
+save v(vout) v(vrect) v(coilp) v(coiln) i(vsense) v(lx) v(xdut.xbuck.hsg) v(xdut.xbuck.lsg) v(ph1) v(xdut.xrect.gate_p) v(xdut.xrect.gate_n)
+tran 10n $TSTOP uic
+wrdata $WAVES v(vout) v(vrect) v(coilp) v(coiln) i(vsense) v(lx) v(xdut.xbuck.hsg) v(xdut.xbuck.lsg) v(ph1) v(xdut.xrect.gate_p) v(xdut.xrect.gate_n)
 .endc
 .end

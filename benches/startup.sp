@@ -28,13 +28,27 @@ rload vout 0 2k
 
 xdut coilp srcn vrect lx vout 0 ph1 ph2 test trip postcoilregulator
 
+* Looser step control: the rectifier alone needs over 2000 time points a
+* microsecond at reltol=1e-4
+.option reltol=1e-3 trtol=30
+
 .control
 set num_threads=1
-save v(vout) v(vrect)
-tran 1n 70u uic
+save v(vout) v(vrect) v(xdut.above)
+
+* Stop at the first skip decision, then run 5 us more for the overshoot
+stop when v(xdut.above) > 0.4
+tran 10n 60u uic
+let tfirst = time[length(time) - 1]
+let tend = tfirst + 5u
+set tend = "$&tend"
+delete all
+stop when time > $tend
+resume
+
 meas tran vrect_unloaded_v find v(vrect) at=10u
 meas tran tcross when v(vout)=0.84 rise=1
-meas tran vout_peak_v max v(vout) from=10u to=70u
+meas tran vout_peak_v max v(vout)
 let startup_us = (tcross - 10u) * 1e6
 echo "startup_us = $&startup_us"
 echo "vout_peak_v = $&vout_peak_v"

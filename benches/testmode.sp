@@ -3,8 +3,9 @@
 .include ../ip/postcoilregulator.sp
 .include ../build/logic/control.sp
 
-* Coil: source through 1 ohm, board tank across the terminals
-vcoil srcp srcn SIN(0 {coil_peak} 10MEG)
+* Coil at rest during the ramp: TEST holds both switches open and VRECT
+* holds on its capacitor, so the field does not enter the trip
+vcoil srcp srcn 0
 rsource srcp coilp 1
 rfloat srcn 0 10MEG
 lcoil coilp tank 2u
@@ -33,7 +34,7 @@ xdut coilp srcn vrect lx vout 0 ph1 ph2 test trip postcoilregulator
 .control
 set num_threads=1
 save v(vout) v(trip) v(ph1) v(lx)
-tran 2n 103u uic
+tran 10n 103u uic
 wrdata $WAVES v(vout) v(trip) v(ph1) v(lx)
 .endc
 .end

@@ -108,3 +108,19 @@ One mismatch sample of the setpoint bench stopped with 'timestep too small' at
 the PH2 edge while the latch sat at its balance point. The option cshunt=1e-17
 (0.01 fF on every node) lets it through and left the typical trip unchanged
 (1.0083 V), so it is set for every simulation.
+
+Loop CPU time
+-------------
+
+The first closed-loop run took over 15 CPU-minutes for 50 us and did not finish.
+Three things set the cost. The cosimulated logic held the time step near
+0.5 ns for the whole cycle (7273 time points in 3 us with d_cosim, 3480 with
+the gate-level netlist of the same logic). The tolerances reltol=1e-4 and
+trtol=7 kept the step near 1 ns between switching edges. Each time point then
+costs about 20 ms for some 190 PSP devices, a third of them in the core.
+
+Fix: every closed-loop bench runs the gate-level netlist of the logic on the
+kit's cell SPICE, which is also what the silicon does at low VOUT. The d_cosim
+build is kept and checked by its own bench (logic_cosim). The loop's own
+tolerances are loosened, which gave 528 time points and 13.7 s for the same
+3 us without the rectifier.

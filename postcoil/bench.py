@@ -5,6 +5,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OPTIONS = ".option method=gear reltol=1e-4 cshunt=1e-17"
 
 
@@ -25,7 +26,11 @@ def condition(name):
 
 
 def render(template, params, tokens):
-    """Deck text: signoff's header and cells, our parameters, then the template."""
+    """Deck text: signoff's header and cells, our parameters, then the template.
+
+    Unlike a deck bench, a command bench gets no kit standard cells from
+    signoff, so their library is included here.
+    """
     header = Path(environment("SIGNOFF_HEADER")).read_text()
     cells = Path(environment("SIGNOFF_NETLIST")).read_text()
     body = (ROOT / template).read_text()
@@ -41,7 +46,9 @@ def render(template, params, tokens):
         lines.append(line)
     title, rest = lines[0], lines[1:]
     settings = "\n".join(f".param {key}={value}" for key, value in params.items())
-    return "\n".join([title, header, OPTIONS, settings, cells, *rest]) + "\n"
+    if not KIT_CELLS.is_file():
+        raise BenchError(f"kit cell library missing: {KIT_CELLS}")
+    return "\n".join([title, header, OPTIONS, settings, f".include {KIT_CELLS}", cells, *rest]) + "\n"
 
 
 def run(deck_text, folder, name):

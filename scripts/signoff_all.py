@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Sign-off of every configuration"""
 
+import os
 import subprocess
 import sys
 import time
@@ -18,7 +19,7 @@ def main():
         relative = config.relative_to(ROOT)
         print(f"signoff: run {relative}", flush=True)
         start = time.monotonic()
-        result = subprocess.run(["signoff", "run", str(relative)], cwd=ROOT)
+        result = subprocess.run(["signoff", "run", str(relative), "-j", str(os.cpu_count() or 2)], cwd=ROOT)
         print(f"signoff: {relative} took {time.monotonic() - start:.0f} s wall time, exit {result.returncode}",
               flush=True)
         if result.returncode != 0:

@@ -1,0 +1,58 @@
+rectifier cold start bench
+
+.include ../ip/rectifier.sp
+
+* Drive the coil with the board tank
+Vcoil srcp srcn SIN(0 {coil_peak} 10MEG)
+Rdc srcn 0 10MEG
+Rsource srcp coilp 1
+Vreturn srcn coiln 0
+Ltank coilp tank 2u
+Rtank tank coiln 0.5
+Ctank coilp coiln 127p
+
+* Load the rectifier once VRECT passes 1 V
+xrect coilp coiln vrect 0 rectifier
+Creservoir vrect 0 200n
+Bload vrect 0 I=0.5m*0.5*(1+tanh(50*(v(vrect)-1)))
+.ic v(vrect)=0
+Vpeak_ref peak_ref 0 {coil_peak}
+
+.control
+set num_threads=1
+save vrect peak_ref coilp coiln @n.xrect.xswitch_p.nsg13_hv_pmos[ids] @n.xrect.xswitch_n.nsg13_hv_pmos[ids]
+op
+let level = 0.86*v(peak_ref)
+let stop_level = level + 0.02
+set target = "$&level"
+set finish = "$&stop_level"
+
+* Run until VRECT is just past the target, at most 150 us
+stop when v(vrect) > $finish
+tran 1n 150u
+let target = $target
+
+* Time VRECT to 0.86 of the coil peak, 1 s when never reached
+let late = (v(vrect) lt target)
+let up = vecmin(time + late)*1e6
+echo "vrect_up_us = $&up"
+
+* Split the switch currents, positive from the coil into VRECT
+let into_p = @n.xrect.xswitch_p.nsg13_hv_pmos[ids]
+let into_n = @n.xrect.xswitch_n.nsg13_hv_pmos[ids]
+let forward_p = into_p*(into_p gt 0)
+let forward_n = into_n*(into_n gt 0)
+let reverse_p = -into_p*(into_p lt 0)
+let reverse_n = -into_n*(into_n lt 0)
+
+* Take the short current, which one switch passes and the other returns to the coil
+let short_pn = forward_p*(forward_p lt reverse_n) + reverse_n*(forward_p ge reverse_n)
+let short_np = forward_n*(forward_n lt reverse_p) + reverse_p*(forward_n ge reverse_p)
+let short_peak = vecmax(short_pn + short_np)*1e3
+let reverse_peak = vecmax(reverse_p + reverse_n)*1e3
+let forward_peak = vecmax(forward_p + forward_n)*1e3
+echo "short_peak_ma = $&short_peak"
+echo "reverse_peak_ma = $&reverse_peak"
+echo "forward_peak_ma = $&forward_peak"
+.endc
+.end
