@@ -124,3 +124,28 @@ kit's cell SPICE, which is also what the silicon does at low VOUT. The d_cosim
 build is kept and checked by its own bench (logic_cosim). The loop's own
 tolerances are loosened, which gave 528 time points and 13.7 s for the same
 3 us without the rectifier.
+
+Closed loop stops with 'timestep too small'
+-------------------------------------------
+
+In the sign-off run of this first cut most closed-loop runs stopped with
+'timestep too small', most often reported at the coil source node (srcp) and
+twice at LX, between 0.1 and 16 us into the run. The same deck stopped at the
+same simulated time with reltol 1e-4 or 1e-3, trtol 7 or 30, cshunt 1e-17 or
+1e-15 and itl4 10 or 60, and 2 pF of pad capacitance on each coil terminal made
+it stop earlier. The rectifier bench alone (no buck) ran to its end. Cause:
+not found yet. The rectifier's comparators and the buck's LX node are the two
+suspects. Until it is found the loop, deliver and test-mode rows stay open.
+
+Rectifier comparator current
+----------------------------
+
+The comparator meets both of its budgets in the cgcomp bench: a turn-off delay
+of 1.84 ns at slow, 0 C, VRECT 1.45 V (2 ns allowed) and a tail of 22.9 uA at
+fast, 70 C, VRECT 2.9 V (25 uA allowed). Its whole supply current is larger,
+84.6 uA at typical and 89.6 uA at fast with VRECT 2.9 V, because the gate driver
+that it contains charges a 500 um switch at 10 MHz. Two comparators then cost
+about 0.5 mW at 3.0 V peak, against the 160 uW that the efficiency budget gives
+the comparators, which leaves the 40 % efficiency row out of reach at 3.0 V
+peak. A smaller switch with a stronger gate swing, or a tail mirrored from
+VOUT, is the planned mend.

@@ -23,7 +23,31 @@ where the two cross.
 
 ## Results
 
-RESULTS_TABLE
+This first cut is simulated on schematics only (no block is drawn yet). The
+figures below come from one `signoff run signoff/postcoilregulator.toml` of this
+revision in a fresh clone (`.ci/run`), at the corners tt (27 C), slow (ss, 0 C)
+and fast (ff, 70 C) unless a row names another temperature. A row without a
+figure did not produce one in that run, and the reason is in
+`signoff/pending`.
+
+| row | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| rect_ratio, VRECT/peak at 2.0 V, 0.5 mA | ≥ 0.80 | 0.914 | 0.910 | 0.912 | rectifier bench, schematic |
+| control_current from VOUT | ≤ 2 uA | 1.40 uA | | | control bench, schematic |
+| trip_sigma, 30 samples at 0 / 70 C | ≤ 53.3 mV (stretch) | 34.6 / 32.1 mV | | | setpoint bench, schematic |
+| logic_bench, logic_reset | 0 | 0, 0 | | | Icarus benches, RTL |
+| mean VOUT, 1.8 V peak, 0.5 mA, 0 / 70 C | 0.84 to 1.16 V | | 1.111 / 1.110 V, not settled | | loop bench, schematic |
+| efficiency, 1.8 V peak, 0 / 70 C | ≥ 40 % | | 53.7 / 52.7 %, not settled | | loop bench, schematic |
+| ripple, 1.8 V peak, 0 / 70 C | (3.0 V row: ≤ 80 mV) | | 9.1 / 11.3 mV | | loop bench, schematic |
+| mean VOUT, 2.2 V peak, 1 mA (deliver) | 0.84 to 1.16 V | stopped | 1.103 V, not settled | stopped | loop bench, schematic |
+| deliver_tt, 3.0 V peak and test-mode rows | | stopped | stopped | stopped | loop bench: 'timestep too small' |
+
+The set-point's trip (setpoint bench without mismatch, schematic) is 1.008 V at
+tt, 1.128 V at ss, 0 C and 0.843 V at ff, 70 C. No run of the whole
+loop has yet reached its end at typical, so the main row deliver_tt is not met.
+A run of an earlier revision of the rectifier and buck (outside sign-off, tt,
+2.2 V peak, 1 mA) held VOUT between 0.99 and 1.01 V, delivering two cycles in
+three, for the 15.8 us it lasted. The design notes list the open problems.
 
 ## Use
 
