@@ -10,9 +10,10 @@ Set-point spread as specified
 
 The set-point was first built exactly as specified: the rhigh divider straight
 from VOUT (R1 of 3, R2 of 13 equal 250 kohm segments) against the stacked
-nMOS pair, with the latch and filters of the final core. The setpoint bench
-(``signoff sim ... setpoint --corner C --at temp=T --samples 0``) gave these
-trips:
+nMOS pair, with the filters of the final core and the first latch (8/1 um
+input pair, see Latch offset). The setpoint bench
+(``signoff sim ... setpoint --corner C --at temp=T --samples 0``, ramp
+version) gave these trips:
 
 .. list-table::
    :header-rows: 1
@@ -22,19 +23,19 @@ trips:
      - Trip, subthreshold alpha-leg diode (V)
    * - tt, 27 C
      - 1.002
-     - 1.011
+     - 0.990
    * - ss, 0 C
      - 1.206
-     - 1.131
+     - 1.112
    * - ss, 70 C
      - 1.116
-     - 1.131
+     - 1.112
    * - ff, 0 C
      - 0.850
-     - 0.852
+     - 0.831
    * - ff, 70 C
      - 0.740
-     - 0.844
+     - 0.823
 
 Cause: with both gates at VOUT the crossing follows the pair's threshold in
 proportion (about 2:1 in VOUT), and the threshold also falls with temperature.
@@ -43,16 +44,20 @@ L = 0.13 um and 50 mV at L = 1 um, so the spread (466 mV) cannot fit the
 window.
 
 Fix: a diode-connected sg13_lv_nmos is placed between VOUT and the top of the
-divider (R1 of 4, R2 of 12 segments). It is 37/0.13 um and carries only the
-divider's 0.17 uA, so it runs about 200 mV below its threshold. There the
+divider (R1 of 4, R2 of 12 segments). It was 30/0.13 um in the runs above and
+is 37/0.13 um in the final core, which raised every trip by about 20 mV
+(1.011 V at tt, 1.131 V at ss, 0 C and 0.844 V at ff, 70 C). It carries only
+the divider's 0.17 uA, so it runs about 200 mV below its threshold. There the
 divider current (and with it the absolute rhigh value and the mobility) enters
 only through a logarithm, and the diode's falling VGS cancels the pair's
-temperature drift at typical. The spread falls to 287 mV. It still does not fit
+temperature drift at typical. The spread falls to 289 mV. With the final
+latch (bisection version of the bench) the trips are 1.008 V at tt, 1.128 V at
+ss, 0 C and 0.843 V at ff, 70 C. It still does not fit
 the window at the process corners (ff trips near 0.84 V), so rows vout_low and
 vout_high stay open at the fast corner.
 
 Crossing rhigh against the MOS corners (static crossing, DC sweep of the
-set-point alone, diode 30/0.13 um) moved the trip by 35 mV at ff, 70 C (0.816 V
+set-point alone, diode 30/0.13 um) moved the trip by 32 mV at ff, 70 C (0.816 V
 with bcs rhigh, 0.848 V with wcs) and by 26 mV at ss, 0 C.
 
 Latch kickback

@@ -28,9 +28,10 @@ reading of the plan added findings 13 to 15.
        spread alone moves VOUT by about -14 % and +10 %, and VOUT falls with
        temperature at every inversion level.
      - Serious
-     - A subthreshold diode in the alpha leg, sized so the temperature
-       terms cancel. Trips at ss and ff, 0 and 70 C, before and after, are
-       in the design notes.
+     - A subthreshold diode in the alpha leg, whose falling VGS cancels the
+       pair's drift at typical. Trips at ss and ff, 0 and 70 C, before and
+       after, are in the design notes. The process spread still exceeds the
+       window.
      - Setpoint bench at the four crossings; rows vout_low, vout_high and
        the 3-sigma goals.
    * - 3
@@ -122,6 +123,7 @@ reading of the plan added findings 13 to 15.
    * - 15
      - A short-L pair in strong inversion across VOUT draws about 25 uA.
      - Serious
-     - M1 and M2 are series stacks of 0.15/0.13 um units (48 and 24), a
-       total L/W near 830 for the pair.
-     - Setpoint and control benches, with 30 mismatch samples.
+     - M1 and M2 are series stacks of 48 and 24 separate 0.15/0.13 um units
+       (L/W of 42 and 21). The pair draws 0.78 uA at VOUT = 1.0 V.
+     - Setpoint bench with 30 mismatch samples at 0 and 70 C; control
+       bench.
