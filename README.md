@@ -41,7 +41,7 @@ figure did not produce one in that run, and the reason is in
 | ripple, 1.8 V peak, 0 / 70 C | (3.0 V row: ≤ 80 mV) | | 9.1 / 11.3 mV | | loop bench, schematic |
 | mean VOUT, 2.2 V peak, 1 mA (deliver) | 0.84 to 1.16 V | stopped | 1.103 V, not settled | stopped | loop bench, schematic |
 | deliver_tt, 3.0 V peak and test-mode rows | | stopped | stopped | stopped | loop bench: 'timestep too small' |
-| startup_time, cold_start | ≤ 150 us | stopped | stopped, not reached in 60 us | stopped | start-up and cold-start benches |
+| startup_time, cold_start | ≤ 150 us | stopped | start-up stopped, cold start not reached in 60 us | stopped | start-up and cold-start benches |
 
 The set-point's trip (setpoint bench without mismatch, schematic) is 1.008 V at
 tt, 1.128 V at ss, 0 C and 0.843 V at ff, 70 C. No run of the whole
