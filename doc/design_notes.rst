@@ -138,9 +138,14 @@ In the sign-off run of this first cut most closed-loop runs stopped with
 twice at LX, between 0.1 and 16 us into the run. The same deck stopped at the
 same simulated time with reltol 1e-4 or 1e-3, trtol 7 or 30, cshunt 1e-17 or
 1e-15 and itl4 10 or 60, and 2 pF of pad capacitance on each coil terminal made
-it stop earlier. The rectifier bench alone (no buck) ran to its end. Cause:
-not found yet. The rectifier's comparators and the buck's LX node are the two
-suspects. Until it is found the loop, deliver and test-mode rows stay open.
+it stop earlier. The rectifier bench alone (no buck) ran to its end. A run of
+the same revision outside sign-off with a 1 ns maximum time step (tt, 2.2 V
+peak, 1 mA, 22 us, 750 CPU-seconds) reached its end with a mean VOUT of
+1.012 V, 28 mV of ripple and 52.8 % efficiency, while VRECT was still rising
+(net capacitor current 127 % of the load, from a start at 1.746 V). The loop
+benches still use a 10 ns maximum step, so the cause is not settled. The
+rectifier's comparators and the buck's LX node are the suspects. Until it is
+found the loop, deliver and test-mode rows stay open.
 
 Rectifier comparator current
 ----------------------------
