@@ -29,7 +29,6 @@ save coil gate vrect half i(Vsupply) i(Vground)
 
 * Measure the tail with COIL held at VRECT
 op
-let level = v(vrect)
 let tail = i(Vground)*1e6
 echo "tail_ua = $&tail"
 alter Voffset dc=0

@@ -38,8 +38,9 @@ let up = vecmin(time + late)*1e6
 echo "vrect_up_us = $&up"
 
 * Split the switch currents, positive from the coil into VRECT
-let into_p = @n.xrect.xswitch_p.nsg13_hv_pmos[ids]
-let into_n = @n.xrect.xswitch_n.nsg13_hv_pmos[ids]
+* The model reports the channel current unsigned, so it takes the sign of the drop.
+let into_p = @n.xrect.xswitch_p.nsg13_hv_pmos[ids]*(2*(v(coilp) gt v(vrect)) - 1)
+let into_n = @n.xrect.xswitch_n.nsg13_hv_pmos[ids]*(2*(v(coiln) gt v(vrect)) - 1)
 let forward_p = into_p*(into_p gt 0)
 let forward_n = into_n*(into_n gt 0)
 let reverse_p = -into_p*(into_p lt 0)

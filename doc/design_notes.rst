@@ -159,3 +159,21 @@ about 0.5 mW at 3.0 V peak, against the 160 uW that the efficiency budget gives
 the comparators, which leaves the 40 % efficiency row out of reach at 3.0 V
 peak. A smaller switch with a stronger gate swing, or a tail mirrored from
 VOUT, is the planned mend.
+
+Rectifier cold start
+--------------------
+
+With the switch gates left floating below about 1 V, VRECT charged at only
+about 2.5 mA and the off-side switch conducted in reverse between 0.5 and
+0.9 V, so VRECT was 0.44 V after 60 us. The comparator now clamps GATE to VRECT
+while COIL is well below VRECT, and a detector powered from the coil turns the
+switch on in the forward direction only, while COIL is about one threshold
+above VRECT. The small cross-coupled passive path is a token. The
+coldstart_rect bench (tt, 1.8 V peak) then brings VRECT to 0.86 of the peak in
+91 us, against about 60 us in the budget, with at most 1.05 mA flowing through
+both switches at once. The run takes about 21 CPU-minutes and timed out at the
+slow corner, so there is no slow figure. A 500 um switch took 118 us. A wider
+switch starts faster but costs gate drive at 3.0 V peak.
+
+The comparator's turn-off delay is negative at most corners, because turn-off
+is started early by design. A row on it therefore needs a lower bound too.

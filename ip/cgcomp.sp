@@ -6,7 +6,7 @@
 * The stack branch only conducts above two Vgs and is subtracted three times, so the
 * unit rises by less than half from 1.45 V to 2.9 V instead of tripling.
 xbias_res VRECT bias VSS rppd w=0.5u l=117u b=9 ; 600 kohm sets the unit below the knee
-xbias_diode bias bias VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gm/ID 10 at 1 uA
+xbias_diode bias bias VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gm/ID 13 at 1 uA
 xstack_res VRECT stack_top VSS rppd w=0.5u l=117u b=19 ; twice the bias resistor
 xstack_top stack_top stack_top stack VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches the bias diode
 xstack_bottom stack stack VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches the bias diode
@@ -16,7 +16,7 @@ xbias_cap bias VSS cap_cmim w=6u l=6u ; holds the mirror gate against drain kick
 * Compare COIL with VRECT
 * While the switch is on, the split sink is off, so sense rises before COIL reaches
 * VRECT. The stack mirror trims that offset back at high VRECT, where the driver is fast.
-xfollow follow follow COIL COIL sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gm/ID 15 at 8 uA, small drain for speed
+xfollow follow follow COIL COIL sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gm/ID 7 at 5 uA, kept small for the sense node
 xfollow_sink follow bias VSS VSS sg13_hv_nmos w=7u l=1u as=2.38p ad=2.38p ps=14.68u pd=14.68u ; 7 units, drawn from COIL only
 xsense sense follow VRECT VRECT sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches xfollow
 xsense_sink sense bias VSS VSS sg13_hv_nmos w=0.4u l=1u as=0.14p ad=0.14p ps=1.48u pd=1.48u ; sink left while on, sets the turn-off offset

@@ -17,8 +17,8 @@ xlow_p COILP COILN VSS VSS sg13_hv_nmos w=240u l=0.6u ng=24 as=48.6p ad=45.6p ps
 xlow_n COILN COILP VSS VSS sg13_hv_nmos w=240u l=0.6u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u ; 19 ohm at 1.5 V
 
 * Add a small passive path
-xpassive_p COILP COILN VRECT well_p sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; reverse leak below 5 uA
-xpassive_n COILN COILP VRECT well_n sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; reverse leak below 5 uA
+xpassive_p COILP COILN VRECT well_p sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; reverse leak 2 uA mean, 7 uA peak at tt
+xpassive_n COILN COILP VRECT well_n sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; reverse leak 2 uA mean, 7 uA peak at tt
 
 * Control the switches
 xcomp_p COILP VRECT gate_p VSS cgcomp
