@@ -11,6 +11,12 @@ lcoil coilp tank 2u
 rcoil tank srcn 0.5
 ctank coilp srcn 127p
 
+* Pads: 1 pF from each coil terminal to VSS
+* They set the coil's common mode, which the rectifier alone leaves floating
+* between its conduction edges.
+cpadp coilp 0 1p
+cpadn srcn 0 1p
+
 * Phases
 vph1 ph1s 0 PULSE(0 {vdd} 0 2n 2n 98n 1u)
 rph1 ph1s ph1 100
@@ -28,17 +34,17 @@ rload vout 0 2k
 
 xdut coilp srcn vrect lx vout 0 ph1 ph2 test trip postcoilregulator
 
-* Looser step control: the rectifier alone needs over 2000 time points a
-* microsecond at reltol=1e-4
-.option reltol=1e-3 trtol=30
-
 .control
 set num_threads=1
 save v(vout) v(vrect) v(xdut.above)
 
-* Stop at the first skip decision, then run 5 us more for the overshoot
+* Stop once VOUT is up, then at the first skip decision, then 5 us later
+* Hold the step at 0.5 ns: larger steps let PSP103 iterates run away on latch nodes
+stop when v(vout) > 0.84
+tran 0.5n 110u 0 0.5n uic
+delete all
 stop when v(xdut.above) > 0.4
-tran 10n 60u uic
+resume
 let tfirst = time[length(time) - 1]
 let tend = tfirst + 5u
 set tend = "$&tend"

@@ -11,6 +11,12 @@ Ltank coilp tank 2u
 Rtank tank coiln 0.5
 Ctank coilp coiln 127p
 
+* Pads: 1 pF from each coil terminal to VSS
+* They set the coil's common mode, which the rectifier alone leaves floating
+* between its conduction edges.
+Cpadp coilp 0 1p
+Cpadn coiln 0 1p
+
 * Load the rectifier
 xrect coilp coiln vrect 0 rectifier
 Vcap vrect reservoir 0

@@ -7,38 +7,49 @@
 vcoil srcp srcn SIN(0 {coil_peak} 10MEG)
 rsource srcp coilp 1
 rfloat srcn 0 10MEG
-lcoil coilp tank 2u
+lcoil coilp tank 2u IC={-coil_peak / 125.66}
 rcoil tank srcn 0.5
 ctank coilp srcn 127p
 
-* Phases start at 10 us, after VRECT has settled unloaded
-vph1 ph1s 0 PULSE(0 {vdd} 10u 2n 2n 98n 1u)
+* Pads: 1 pF from each coil terminal to VSS
+* They set the coil's common mode, which the rectifier alone leaves floating
+* between its conduction edges.
+cpadp coilp 0 1p
+cpadn srcn 0 1p
+
+* Phases start at 1 us, with VRECT at its unloaded level
+vph1 ph1s 0 PULSE(0 {vdd} 1u 2n 2n 98n 1u)
 rph1 ph1s ph1 100
-vph2 ph2s 0 PULSE(0 {vdd} 10.11u 2n 2n 778n 1u)
+vph2 ph2s 0 PULSE(0 {vdd} 1.11u 2n 2n 778n 1u)
 rph2 ph2s ph2 100
 vtest tests 0 0
 rtest tests test 100
 
 * Board parts, 2 kohm load
-crect vrect 0 200n IC={0.95 * coil_peak}
+crect vrect 0 200n IC=0
 lbuck lx lbuck 4.7u
 rbuck lbuck vout 1.48
 cout vout 0 100n IC=0
 rload vout 0 2k
 
-xdut coilp srcn vrect lx vout 0 ph1 ph2 test trip postcoilregulator
+* Precharge VRECT in the first 50 ns
+* A start from a capacitor IC alone leaves every inner node at 0 V against the
+* full rail, and PSP103 then fails on the first time step.
+iprecharge 0 vrect PWL(0 0 1n {200n * vrect_start / 49n} 49n {200n * vrect_start / 49n} 50n 0)
 
-* Looser step control: the rectifier alone needs over 2000 time points a
-* microsecond at reltol=1e-4
-.option reltol=1e-3 trtol=30
+xdut coilp srcn vrect lx vout 0 ph1 ph2 test trip postcoilregulator
 
 .control
 set num_threads=1
 save v(vout) v(vrect) v(xdut.above)
 
-* Stop at the first skip decision, then run 5 us more for the overshoot
+* Stop once VOUT is up, then at the first skip decision, then 5 us later
+* Hold the step at 0.5 ns: larger steps let PSP103 iterates run away on latch nodes
+stop when v(vout) > 0.84
+tran 0.5n 60u 0 0.5n uic
+delete all
 stop when v(xdut.above) > 0.4
-tran 10n 60u uic
+resume
 let tfirst = time[length(time) - 1]
 let tend = tfirst + 5u
 set tend = "$&tend"
@@ -46,10 +57,10 @@ delete all
 stop when time > $tend
 resume
 
-meas tran vrect_unloaded_v find v(vrect) at=10u
+meas tran vrect_unloaded_v find v(vrect) at=1u
 meas tran tcross when v(vout)=0.84 rise=1
 meas tran vout_peak_v max v(vout)
-let startup_us = (tcross - 10u) * 1e6
+let startup_us = (tcross - 1u) * 1e6
 echo "startup_us = $&startup_us"
 echo "vout_peak_v = $&vout_peak_v"
 echo "vrect_unloaded_v = $&vrect_unloaded_v"

@@ -106,46 +106,97 @@ times the unit width cut it to 16 mV at twice the current. The 3-sigma goals
 need about a quarter of the present sigma, which at the same current means
 units of twice the width in stacks of twice the length.
 
-Convergence
------------
-
-One mismatch sample of the setpoint bench stopped with 'timestep too small' at
-the PH2 edge while the latch sat at its balance point. The option cshunt=1e-17
-(0.01 fF on every node) lets it through and left the typical trip unchanged
-(1.0083 V), so it is set for every simulation.
-
-Loop CPU time
--------------
-
-The first closed-loop run took over 15 CPU-minutes for 50 us and did not finish.
-Three things set the cost. The cosimulated logic held the time step near
-0.5 ns for the whole cycle (7273 time points in 3 us with d_cosim, 3480 with
-the gate-level netlist of the same logic). The tolerances reltol=1e-4 and
-trtol=7 kept the step near 1 ns between switching edges. Each time point then
-costs about 20 ms for some 190 PSP devices, a third of them in the core.
-
-Fix: every closed-loop bench runs the gate-level netlist of the logic on the
-kit's cell SPICE, which is also what the silicon does at low VOUT. The d_cosim
-build is kept and checked by its own bench (logic_cosim). The loop's own
-tolerances are loosened, which gave 528 time points and 13.7 s for the same
-3 us without the rectifier.
-
 Closed loop stops with 'timestep too small'
 -------------------------------------------
 
-In the sign-off run of this first cut most closed-loop runs stopped with
-'timestep too small', most often reported at the coil source node (srcp) and
-twice at LX, between 0.1 and 16 us into the run. The same deck stopped at the
-same simulated time with reltol 1e-4 or 1e-3, trtol 7 or 30, cshunt 1e-17 or
-1e-15 and itl4 10 or 60, and 2 pF of pad capacitance on each coil terminal made
-it stop earlier. The rectifier bench alone (no buck) ran to its end. A run of
-the same revision outside sign-off with a 1 ns maximum time step (tt, 2.2 V
-peak, 1 mA, 22 us, 750 CPU-seconds) reached its end with a mean VOUT of
-1.012 V, 28 mV of ripple and 52.8 % efficiency, while VRECT was still rising
-(net capacitor current 127 % of the load, from a start at 1.746 V). The loop
-benches still use a 10 ns maximum step, so the cause is not settled. The
-rectifier's comparators and the buck's LX node are the suspects. Until it is
-found the loop, deliver and test-mode rows stay open.
+In the sign-off run of the first cut most closed-loop runs stopped with
+'timestep too small' between 0.1 and 16 us. The cause is not stiffness. The
+kit's PSP103 has no Newton limiting, so with a 10 ns maximum step the iterates
+on small regenerative nodes (comparator latches, keepers, driver inputs) run
+to kilovolts, the model returns NaN and every retry starts from it. Looser or
+tighter reltol, trtol, itl4 and a second cshunt option (which ngspice ignores)
+did not change it. The same large steps also made the rectifier skip half
+cycles that it does not skip in continuous time.
+
+The fix has three parts, set once in the sign-off configuration's spice
+options and in the decks:
+
+* every net carries at least 10 fF (cshunt, set once), as the wire-load floor
+  of the plan,
+* every transient in which the rectifier or the buck switches has a maximum
+  step of 0.5 ns,
+* integration is trapezoidal at ngspice's default reltol of 1e-3.
+
+The integration method and tolerance were chosen on the rectifier bench's
+circuit (rectifier, board tank, 1 pF pads and 200 nF, VRECT started at 0.87 of
+the peak, 0.5 mA load, mean capacitor current from 1 to 2 us) against a
+reference run with a 0.1 ns step, gear and reltol 1e-4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - tt (uA)
+     - slow (uA)
+     - fast (uA)
+     - Points a us, tt
+   * - 0.1 ns, gear, reltol 1e-4 (reference)
+     - +112.4
+     - -193.7
+     - +265.0
+     - 11400
+   * - 0.5 ns, gear, reltol 1e-3
+     - +143.7
+     - -165.6
+     - +300.3
+     - 2760
+   * - 0.5 ns, trapezoidal, reltol 1e-3
+     - +114.1
+     - -193.2
+     - +265.0
+     - 2290
+
+The trapezoidal setting stays within 1.7 uA (0.3 % of the rectifier's output)
+of the reference at every corner, at a fifth of its time points. Gear at
+reltol 1e-3 misses by 5 to 7 % of the output. Gear at reltol 1e-4 and 0.5 ns
+(an earlier run without the pads) came within 1.6 % but needed 4830 points a
+us. The first 2 us of a loop run (tt, 2.2 V peak, 1 mA) cost 31 CPU-s per
+simulated us with the trapezoidal setting and 74 CPU-s with gear at reltol
+1e-4.
+
+Without the pads the trapezoidal runs stopped at 3.0 V peak (tt, at 0.48 us
+with node srcp and at 15.7 us inside a rectifier switch). The coil then floats
+between the rectifier's conduction edges, held to VSS only by the 10 fF floor,
+and trapezoidal integration rings on that common mode. Every bench with the
+coil now has 1 pF from each coil terminal to VSS, which the bond pads give
+anyway. With the pads the same start ran through.
+
+The 10 fF floor slows the comparators. The rectifier bench's ratio at 2.0 V
+peak, 0.5 mA fell from 0.914 to 0.879 at typical (0.854 slow, 0.889 fast).
+
+Loop start
+----------
+
+A loop run started from capacitor IC values stopped on its first time step
+(tt, 2.2 V peak, 1 mA, at 0.6 ps) with a NaN in a level shifter's local rail,
+because every inner node starts at 0 V against the full VRECT. The benches now
+start from 0 V and precharge VRECT and VOUT with current pulses in the first
+50 ns.
+
+The loop bench takes its figures over whole pulse periods, from one delivery
+burst to another, so the run length follows the pulse rate. ngspice runs in
+pipe mode and the bench script resumes it one microsecond at a time until two
+periods are complete. A start at the set-point's DC crossing instead of the
+core's static trip made the first burst an approach, not a period: VOUT
+still rose by 39 % of the load over the window (tt, 1.8 V peak).
+
+Logic in the closed loop
+------------------------
+
+The cosimulated logic (d_cosim) held the time step near 0.5 ns for the whole
+cycle, so every closed-loop bench runs the gate-level netlist of the logic on
+the kit's cell SPICE, which is also what the silicon does at low VOUT. The
+d_cosim build is kept and checked by its own bench (logic_cosim).
 
 Rectifier comparator current
 ----------------------------

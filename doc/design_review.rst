@@ -107,9 +107,11 @@ reading of the plan added findings 13 to 15.
        still falling, because the rectifier and its capacitor have a time
        constant near 100 us.
      - Serious
-     - Every loop run is taken over whole pulse periods and fails when the
-       net current into either capacitor exceeds 2 % of the load. It then
-       restarts from corrected starting voltages.
+     - Every loop run starts VRECT where a rectifier run at the buck's mean
+       input current has no net capacitor current and VOUT at the core's
+       static trip, and takes its figures over whole pulse periods. Rows
+       fail when the net current into either capacitor exceeds 2 % of the
+       load.
      - Loop and test-mode benches; figure cap_current_pct in each run.
    * - 14
      - With a strong-inversion diode in the alpha leg, VOUT follows 1/(beta R),

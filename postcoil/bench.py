@@ -4,9 +4,10 @@ import os
 import subprocess
 from pathlib import Path
 
+from postcoil.waves import read_wrdata
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-OPTIONS = ".option method=gear reltol=1e-4 cshunt=1e-17"
 
 
 class BenchError(RuntimeError):
@@ -48,7 +49,13 @@ def render(template, params, tokens):
     settings = "\n".join(f".param {key}={value}" for key, value in params.items())
     if not KIT_CELLS.is_file():
         raise BenchError(f"kit cell library missing: {KIT_CELLS}")
-    return "\n".join([title, header, OPTIONS, settings, f".include {KIT_CELLS}", cells, *rest]) + "\n"
+    return "\n".join([title, header, settings, f".include {KIT_CELLS}", cells, *rest]) + "\n"
+
+
+def problems(text):
+    """ngspice's error and stop lines in a run's output."""
+    return [line for line in text.splitlines()
+            if line.lower().startswith("error") or "timestep too small" in line.lower()]
 
 
 def run(deck_text, folder, name):
@@ -60,9 +67,74 @@ def run(deck_text, folder, name):
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     text = result.stdout + result.stderr
-    problems = [line for line in text.splitlines()
-                if line.lower().startswith("error") or "timestep too small" in line.lower()]
-    if result.returncode != 0 or problems:
+    found = problems(text)
+    if result.returncode != 0 or found:
         raise BenchError(f"{deck.name}: ngspice failed (exit {result.returncode}): "
-                         + "; ".join(problems[:3]) + f"; see {log}")
+                         + "; ".join(found[:3]) + f"; see {log}")
     return text
+
+
+def run_until(deck_text, folder, name, vectors, enough, step, stop):
+    """Run a transient in ngspice's pipe mode a step at a time until enough(waves) holds.
+
+    The deck's own control block starts the transient and halts it with a
+    'stop when'. Each halt writes `vectors` (name: ngspice expression) to
+    NAME.txt, and the run resumes for `step` more seconds until enough()
+    returns true or the time reaches `stop`. Returns the last waves.
+    """
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    waves_file = folder / f"{name}.txt"
+    deck.write_text(deck_text)
+    output = []
+    process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=folder, stdin=subprocess.PIPE,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    tags = iter(range(1_000_000))
+
+    def command(text):
+        # Mark the end of each command's output with an echoed tag
+        tag = f"@@{next(tags)}@@"
+        process.stdin.write(f"{text}\necho {tag}\n")
+        process.stdin.flush()
+        for line in process.stdout:
+            if line.strip() == tag:
+                found = problems("".join(output))
+                if found:
+                    raise BenchError(f"{deck.name}: ngspice failed: " + "; ".join(found[:3]) + f"; see {log}")
+                return
+            output.append(line)
+        raise BenchError(f"{deck.name}: ngspice ended during '{text}'; see {log}")
+
+    try:
+        while True:
+            command(f"wrdata {waves_file.name} " + " ".join(vectors.values()))
+            waves = read_wrdata(waves_file, list(vectors))
+            now = float(waves["time"][-1])
+            if enough(waves) or now >= stop * (1 - 1e-9):
+                return waves
+            command("delete all")
+            command(f"stop when time > {now + step:.9g}")
+            command("resume")
+    finally:
+        process.stdin.close()
+        output.append(process.stdout.read())
+        process.wait()
+        log.write_text("".join(output))
+
+
+def figure(text, name):
+    """A 'name = number' line of a run's output."""
+    for line in text.splitlines():
+        if line.startswith(f"{name} = "):
+            return float(line.split("=")[1])
+    raise BenchError(f"no {name} in the output")
+
+
+def rectifier_level(folder, sink_a):
+    """VRECT where the rectifier alone carries sink_a with no net capacitor current.
+
+    Returns the level and the net capacitor current left, in % of the sink.
+    """
+    text = run(render("benches/rectifier.sp", {"load_ma": f"{sink_a * 1e3:.5f}"}, {}), folder, "rectifier_level")
+    return figure(text, "dc_ratio") * condition("coil_peak"), figure(text, "cap_current_pct")

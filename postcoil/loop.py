@@ -8,6 +8,7 @@ PERIOD = 1e-6
 ON_PHASE = 100e-9
 C_RECT = 200e-9
 C_OUT = 100e-9
+CONTINUOUS = 12
 
 
 def cycle_flags(waves, start, stop):
@@ -39,15 +40,31 @@ def hv_stress(waves, devices, start, stop):
     return worst
 
 
+def period_window(flags):
+    """Start and end of the whole pulse periods in a list of cycle flags.
+
+    A period runs from one delivery burst (a pulse after a skipped cycle) to
+    the next, and the window holds at least two. Where every cycle delivers,
+    the window runs from the first pulse to the last, over at least twelve.
+    The first cycle only tells whether the second starts a burst.
+    """
+    pulses = [index for index, (_, hs, _) in enumerate(flags) if hs and index > 0]
+    if len(pulses) < 3:
+        raise ValueError(f"{len(pulses)} pulses: no two whole pulse periods")
+    starts = [index for index in pulses if not flags[index - 1][1]]
+    if len(starts) >= 3:
+        return flags[starts[0]][0], flags[starts[-1]][0]
+    if pulses[-1] - pulses[0] == len(pulses) - 1 and len(starts) <= 1 and len(pulses) >= CONTINUOUS:
+        return flags[pulses[0]][0], flags[pulses[-1]][0]
+    raise ValueError(f"{len(starts)} delivery bursts: no two whole pulse periods")
+
+
 def measure(waves, load_a, settle, devices):
     """Loop figures over whole pulse periods after settle."""
     time = waves["time"]
     stop = time[-1]
-    flags = cycle_flags(waves, settle, stop)
-    pulses = [begin for begin, hs, _ in flags if hs]
-    if len(pulses) < 2:
-        raise ValueError(f"{len(pulses)} pulses after {settle * 1e6:g} us: no whole pulse period")
-    t1, t2 = pulses[0], pulses[-1]
+    flags = cycle_flags(waves, settle - PERIOD, stop)
+    t1, t2 = period_window(flags)
     span = t2 - t1
 
     def at(name, t):
@@ -64,10 +81,11 @@ def measure(waves, load_a, settle, devices):
         "ripple_mv": figures.ripple(time, vout, t1, t2) * 1e3,
         "efficiency_pct": figures.efficiency(load_energy, input_energy, stored) * 100,
         "vrect_mean_v": figures.mean(time, vrect, t1, t2),
-        "hs_pulses": sum(1 for _, hs, _ in flags if hs),
+        "hs_pulses": sum(1 for begin, hs, _ in flags if hs and t1 <= begin < t2),
         "ls_without_hs": sum(1 for _, hs, ls in flags if ls and not hs),
         "hv_stress_v": hv_stress(waves, devices, settle, stop),
         "rect_cap_pct": 100 * C_RECT * (at("vrect", t2) - at("vrect", t1)) / span / load_a,
         "out_cap_pct": 100 * C_OUT * (at("vout", t2) - at("vout", t1)) / span / load_a,
+        "window_start_us": t1 * 1e6,
         "window_us": span * 1e6,
     }

@@ -18,8 +18,9 @@ def main():
     folder = Path(bench.environment("SIGNOFF_DIR"))
 
     # Closed loop first: its lowest VOUT after settling
-    result, waves = loop_bench.settle(folder, check_rect=False)
-    keep = waves["time"] >= loop_bench.SETTLE
+    result, waves = loop_bench.settle(folder)
+    start = result["window_start_us"] * 1e-6
+    keep = (waves["time"] >= start) & (waves["time"] <= start + result["window_us"] * 1e-6)
     loop_minimum = float(np.min(waves["vout"][keep]))
     print(f"testmode: closed-loop VOUT minimum {loop_minimum:.4f} V", flush=True)
 
