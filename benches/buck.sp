@@ -1,107 +1,167 @@
-buck switching path, delivering and skipped cycles
+* Buck switching path, delivering and skipped cycles
+
 .include ../ip/buck.sp
 
-* rectified supply
-VSUP SUP 0 {vrect}
-RSUP SUP VRECT 1
-CRECT VRECT 0 200n
-VMEAS VRECT VBUCK 0
+* Rail of the 3.0 V peak case, where the gate stress is largest
+* Set vrect to 1.55 for the 1.8 V peak case.
+.param vrect=2.8
+.param load_ma=0.5
+
+* rectifier reservoir
+* Ramp the source and charge the reservoir with a matching current pulse, so the
+* 1 ohm feed carries no current and VRECT reaches its value at 50 ns.
+vsupply supply 0 PWL(0 0 50n {vrect})
+rsupply supply vrect 1
+crect vrect 0 200n
+iprecharge_rect 0 vrect PWL(0 {200n * vrect / 50n} 50n {200n * vrect / 50n} 50.1n 0)
+vmeas vrect vbuck 0
 
 * phases and skip decision, each through 100 ohm
-VPH1 PH1S 0 PULSE(0 {vdd} 0 2n 2n 98n 1u)
-RPH1 PH1S PH1 100
-VPH2 PH2S 0 PULSE(0 {vdd} 110n 2n 2n 778n 1u)
-RPH2 PH2S PH2 100
-VSKIP SKIPS 0 PULSE({vrail} 0 1.92u 2n 2n 998n 3u)
-RSKIP SKIPS SKIP 100
+* SKIP changes only while PH2 is high, away from the hold latch window.
+* Cycles 0, 1 and 4 are skipped, cycles 2 and 3 deliver.
+vph1 ph1s 0 PULSE(0 {vdd} 0 2n 2n 98n 1u)
+rph1 ph1s ph1 100
+vph2 ph2s 0 PULSE(0 {vdd} 110n 2n 2n 778n 1u)
+rph2 ph2s ph2 100
+vskip skips 0 PWL(0 {vrail} 1.5u {vrail} 1.502u 0 3.5u 0 3.502u {vrail})
+rskip skips skip 100
 
-XBUCK PH1 PH2 SKIP VBUCK LX 0 buck
+xbuck ph1 ph2 skip vbuck lx 0 buck
 
-* output filter and load
-LOUT LX LM 4.7u
-RL LM VOUT 1.48
-COUT VOUT 0 100n
-ILOAD VOUT 0 PWL(0 0 10n 0.5m)
+* board inductor, output capacitor and load
+lbuck lx lbuck 4.7u
+rbuck lbuck vout 1.48
+cout vout 0 100n
+iload vout 0 PWL(0 0 20n {load_ma * 1m})
 
-* Start without an operating point: the latches settle in the first skipped cycle.
-* The level-shifter rails start near their settled values because their bias is only tens of nA.
-.ic v(VOUT)=1.0 v(VRECT)={vrect} v(VBUCK)={vrect}
-.ic v(XBUCK.XLS1.VL)=0.9 v(XBUCK.XLS2.VL)=0.9 v(XBUCK.XLS3.VL)=0.9
-.ic v(XBUCK.XLS1.VC)=1.3 v(XBUCK.XLS2.VC)=1.3 v(XBUCK.XLS3.VC)=1.3
+* Charge VOUT with a triangular current pulse over 400 ns.
+* The smooth ramp leaves almost no ring in the LX tank, which a step would excite
+* for many microseconds.
+iprecharge_out 0 vout PWL(0 0 200n {2 * 100n * vrail / 400n} 400n 0)
 
 .control
 set num_threads=1
-save v(VRECT) v(LX) v(VOUT) i(VMEAS) i(LOUT) v(XBUCK.HSG) v(XBUCK.LSG) v(XBUCK.XZCD.VG) v(XBUCK.Z) v(XBUCK.XDRVH.N3) v(XBUCK.XDRVL.N3) v(XBUCK.XZCD.OA) v(XBUCK.XZCD.OC)
-tran 0.1n 10u uic
+set numdgt=6
+save v(vrect) v(vbuck) v(lx) v(vout) i(vmeas) i(lbuck) v(xbuck.hsg) v(xbuck.lsg)
++ v(xbuck.xgate.hson) v(xbuck.xgate.g2) v(xbuck.hsin) v(xbuck.lsen) v(xbuck.z) v(xbuck.zen) v(xbuck.xgate.k)
 
-* count high-side pulses and low-side turn-ons without one
-let vr = mean(v(VRECT))
+* run five cycles from rest
+* Start every node at 0 V: an operating point does not converge with the latches and PSP103.
+echo "bench: transient 0 to 5 us"
+tran 0.5n 5u 0 0.5n uic
+rusage totaltime
+
+* check that the run reached its end
+echo "bench: measuring"
+let run_end_us = time[length(time) - 1]*1e6
+echo "run_end_us = $&run_end_us"
+if run_end_us < 4.999
+  echo "bench: run stopped early, figures below are not valid"
+end
+
+* gate oxide stress on the power switches
+let vgs_hs = abs(v(xbuck.hsg) - v(vrect))
+let vgd_hs = abs(v(xbuck.hsg) - v(lx))
+let vgs_ls = abs(v(xbuck.lsg))
+let vgd_ls = abs(v(xbuck.lsg) - v(lx))
+let turnoff_stress = 0
+
+* classify each cycle
+meas tran vr avg v(vrect) from=1u to=5u
 let half = vr/2
 let hs_pulses = 0
+let ls_pulses = 0
 let ls_without_hs = 0
+let dead_worst = 0
+let hs_ls_worst = 0
 let cycle = 1
-while cycle < 10
-  let t1 = cycle*1u + 0.05n
+while cycle < 5
+  let t1 = cycle*1u + 1n
   let t2 = cycle*1u + 999n
-  meas tran hsmin min v(XBUCK.HSG) from=$&t1 to=$&t2
-  meas tran lsmax max v(XBUCK.LSG) from=$&t1 to=$&t2
+  meas tran hsmin min v(xbuck.hsg) from=$&t1 to=$&t2
+  meas tran lsmax max v(xbuck.lsg) from=$&t1 to=$&t2
   if hsmin < half
     let hs_pulses = hs_pulses + 1
   end
   if lsmax > half
+    let ls_pulses = ls_pulses + 1
     if hsmin >= half
       let ls_without_hs = ls_without_hs + 1
+    end
+  end
+  if hsmin < half
+    if lsmax > half
+      meas tran tsense when v(xbuck.xgate.hson)=half fall=1 from=$&t1 to=$&t2
+      meas tran thsoff when v(xbuck.hsg)=half rise=1 from=$&t1 to=$&t2
+      meas tran tlson when v(xbuck.lsg)=half rise=1 from=$&t1 to=$&t2
+      let dead = (tlson - tsense)*1e9
+      let hs_ls = (tlson - thsoff)*1e9
+      let e1 = cycle*1u + 100n
+      let e2 = cycle*1u + 140n
+      meas tran edge max vgd_hs from=$&e1 to=$&e2
+      echo "cycle $&cycle: sense to LS $&dead ns, HS gate to LS gate $&hs_ls ns, HS gate to drain at turn-off $&edge V"
+      let turnoff_stress = (turnoff_stress + edge + abs(turnoff_stress - edge))/2
+      let dead_worst = (dead_worst + dead + abs(dead_worst - dead))/2
+      let hs_ls_worst = (hs_ls_worst + hs_ls + abs(hs_ls_worst - hs_ls))/2
     end
   end
   let cycle = cycle + 1
 end
 
-* charge into VOUT over the delivering cycle at 5 us
-meas tran qpulse integ i(LOUT) from=5u to=5.98u
-let pulse_nc = qpulse*1e9
-
-* gate stress on the power stage, drivers and ZCD input
-let vgs_hs = abs(v(XBUCK.HSG) - v(VRECT))
-let vgd_hs = abs(v(XBUCK.HSG) - v(LX))
-let vgs_ls = abs(v(XBUCK.LSG))
-let vgd_ls = abs(v(XBUCK.LSG) - v(LX))
-let vgs_zcd = abs(v(XBUCK.XZCD.VG) - v(LX))
-let vgd_drvh = abs(v(XBUCK.XDRVH.N3) - v(XBUCK.HSG))
-let vgd_drvl = abs(v(XBUCK.XDRVL.N3) - v(XBUCK.LSG))
-meas tran s1 max vgs_hs from=1u to=10u
-meas tran s2 max vgd_hs from=1u to=10u
-meas tran s3 max vgs_ls from=1u to=10u
-meas tran s4 max vgd_ls from=1u to=10u
-meas tran s5 max vgs_zcd from=1u to=10u
-meas tran s6 max vgd_drvh from=1u to=10u
-meas tran s7 max vgd_drvl from=1u to=10u
+meas tran s1 max vgs_hs from=1u to=5u
+meas tran s2 max vgd_hs from=1u to=5u
+meas tran s3 max vgs_ls from=1u to=5u
+meas tran s4 max vgd_ls from=1u to=5u
 let hv_stress_v = s1
-foreach part s2 s3 s4 s5 s6 s7
+foreach part s2 s3 s4
   let hv_stress_v = (hv_stress_v + $part + abs(hv_stress_v - $part))/2
 end
-echo "stress parts hs $&s1 $&s2 ls $&s3 $&s4 zcd $&s5 drv $&s6 $&s7"
+echo "stress parts hs vgs $&s1 vgd $&s2, ls vgs $&s3 vgd $&s4"
 
-* reverse current after the ZCD releases
-meas tran imin min i(LOUT) from=1u to=10u
-let neg_current_ua = imin*1e6
+* LX excursions and time on the body diodes
+meas tran lx_min_v min v(lx) from=1u to=5u
+meas tran lx_max_v max v(lx) from=1u to=5u
+let below = v(lx) lt -0.3
+meas tran tbelow integ below from=1u to=5u
+let lx_diode_ns = tbelow*1e9/(hs_pulses + 1e-9)
 
-* time on the low-side body diode
-let diode = v(LX) lt -0.3
-meas tran tdiode integ diode from=1u to=10u
-let lx_diode_ns = tdiode*1e9/hs_pulses
+* overlap of the two switches
+let hs_on = (v(vrect) - v(xbuck.hsg)) gt 0.5
+let ls_on = v(xbuck.lsg) gt 0.5
+let both = hs_on * ls_on
+meas tran toverlap integ both from=1u to=5u
+let overlap_ns = toverlap*1e9
 
-* supply current over two skipped cycles
-meas tran iskip avg i(VMEAS) from=6u to=8u
-let static_ua = iskip*1e6
+* charge delivered and the reverse current after release
+meas tran qdeliver integ i(lbuck) from=2u to=4u
+let charge_nc = qdeliver*1e9/2
+meas tran imin min i(lbuck) from=1u to=5u
+let reverse_ua = imin*1e6
+meas tran ipeak max i(lbuck) from=1u to=5u
+let peak_ma = ipeak*1e3
 
-meas tran vend find v(VOUT) at=10u
+* supply charge over one delivering and one skipped cycle
+meas tran qsupply integ i(vmeas) from=3u to=4u
+meas tran qskip integ i(vmeas) from=4u to=5u
+let supply_nc = qsupply*1e9
+let skip_nc = qskip*1e9
+
+echo "vrect_v = $&vr"
 echo "hs_pulses = $&hs_pulses"
+echo "ls_pulses = $&ls_pulses"
 echo "ls_without_hs = $&ls_without_hs"
-echo "pulse_nc = $&pulse_nc"
 echo "hv_stress_v = $&hv_stress_v"
-echo "neg_current_ua = $&neg_current_ua"
+echo "turnoff_stress_v = $&turnoff_stress"
+echo "lx_min_v = $&lx_min_v"
+echo "lx_max_v = $&lx_max_v"
 echo "lx_diode_ns = $&lx_diode_ns"
-echo "static_ua = $&static_ua"
-echo "vout_end_v = $&vend"
+echo "dead_time_ns = $&dead_worst"
+echo "hs_gate_to_ls_gate_ns = $&hs_ls_worst"
+echo "overlap_ns = $&overlap_ns"
+echo "peak_current_ma = $&peak_ma"
+echo "reverse_current_ua = $&reverse_ua"
+echo "charge_per_pulse_nc = $&charge_nc"
+echo "supply_charge_deliver_nc = $&supply_nc"
+echo "supply_charge_skip_nc = $&skip_nc"
 .endc
 .end

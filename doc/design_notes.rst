@@ -125,12 +125,12 @@ options and in the decks:
   of the plan,
 * every transient in which the rectifier or the buck switches has a maximum
   step of 0.5 ns,
-* integration is trapezoidal at ngspice's default reltol of 1e-3.
+* integration is gear at ngspice's default reltol of 1e-3.
 
-The integration method and tolerance were chosen on the rectifier bench's
-circuit (rectifier, board tank, 1 pF pads and 200 nF, VRECT started at 0.87 of
-the peak, 0.5 mA load, mean capacitor current from 1 to 2 us) against a
-reference run with a 0.1 ns step, gear and reltol 1e-4.
+The integration setting was compared on the rectifier bench's circuit
+(rectifier, board tank, 1 pF pads and 200 nF, VRECT started at 0.87 of the
+peak, 0.5 mA load, mean capacitor current from 1 to 2 us) against a reference
+run with a 0.1 ns step, gear and reltol 1e-4.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +145,12 @@ reference run with a 0.1 ns step, gear and reltol 1e-4.
      - -193.7
      - +265.0
      - 11400
-   * - 0.5 ns, gear, reltol 1e-3
+   * - 0.5 ns, gear, reltol 2e-4
+     - +125.6
+     - not run
+     - not run
+     - 4190
+   * - 0.5 ns, gear, reltol 1e-3 (used)
      - +143.7
      - -165.6
      - +300.3
@@ -156,20 +161,23 @@ reference run with a 0.1 ns step, gear and reltol 1e-4.
      - +265.0
      - 2290
 
-The trapezoidal setting stays within 1.7 uA (0.3 % of the rectifier's output)
-of the reference at every corner, at a fifth of its time points. Gear at
-reltol 1e-3 misses by 5 to 7 % of the output. Gear at reltol 1e-4 and 0.5 ns
-(an earlier run without the pads) came within 1.6 % but needed 4830 points a
-us. The first 2 us of a loop run (tt, 2.2 V peak, 1 mA) cost 31 CPU-s per
-simulated us with the trapezoidal setting and 74 CPU-s with gear at reltol
-1e-4.
+The setting in use does not give the same rectifier charge as the reference.
+It overstates the rectifier's output by 5 to 7 % (28 to 35 uA of about
+600 uA), so the loop's VRECT and efficiency read slightly high. The rectifier
+bench itself runs with a 0.1 ns step, where reltol 1e-3 stays within 0.5 % of
+the reference. Trapezoidal integration matches the reference within 0.3 % at a
+fifth of its time points, but it stopped the closed loop at 3.0 V peak (tt,
+'timestep too small' at 0.48 us with node srcp, at 15.7 us inside a rectifier
+switch, and at 20.5 us with 1 pF pads). The buck alone stopped with it too
+when LS turned on with LX near 0 V at ss and ff, where gear ran through. Gear
+at reltol 2e-4 comes within 2.2 % but needs 1.5 times the time points, which
+the CI budget does not allow. The first 2 us of a loop run (tt, 2.2 V peak,
+1 mA) cost 36 CPU-s per simulated us at the setting in use and 74 CPU-s with
+gear at reltol 1e-4.
 
-Without the pads the trapezoidal runs stopped at 3.0 V peak (tt, at 0.48 us
-with node srcp and at 15.7 us inside a rectifier switch). The coil then floats
-between the rectifier's conduction edges, held to VSS only by the 10 fF floor,
-and trapezoidal integration rings on that common mode. Every bench with the
-coil now has 1 pF from each coil terminal to VSS, which the bond pads give
-anyway. With the pads the same start ran through.
+Every bench with the coil has 1 pF from each coil terminal to VSS, which the
+bond pads give anyway. Without them the coil's common mode floats between the
+rectifier's conduction edges, held to VSS only by the 10 fF floor.
 
 The 10 fF floor slows the comparators. The rectifier bench's ratio at 2.0 V
 peak, 0.5 mA fell from 0.914 to 0.879 at typical (0.854 slow, 0.889 fast).
@@ -189,6 +197,23 @@ pipe mode and the bench script resumes it one microsecond at a time until two
 periods are complete. A start at the set-point's DC crossing instead of the
 core's static trip made the first burst an approach, not a period: VOUT
 still rose by 39 % of the load over the window (tt, 1.8 V peak).
+
+High-side gate stress at 3.0 V peak
+-----------------------------------
+
+At 3.0 V peak (VRECT 2.8 V, 38 mA at HS turn-off) LX fell onto the LS body
+diode (-0.89 V at tt) before LS turned on, while the HS gate was already back
+at VRECT, so HS saw 3.64 V gate to drain at tt, 3.73 V at ss and 3.58 V at ff
+in the buck bench, against the kit's 3.3 V. Cause: the HS-off sense inverter
+had a 0.5/3 um nMOS, so HSON fell about 1.5 ns after the HS gate crossed its
+trip, and LS came on after LX had reached the diode. Fix: the sense nMOS is
+0.5/0.6 um against a 12/0.5 um pMOS, which keeps the trip near 1.8 V on a
+2.8 V rail and lets HSON fall within a few hundred ps. The largest gate stress
+in the buck bench (benches/buck.sp, VRECT 2.8 V, two delivering cycles) is
+then 3.01 V at tt, 3.07 V at ss and 3.05 V at ff (trapezoidal runs), and
+3.00 V at tt with the gear setting now in use. LX stays above -0.35 V. At
+VRECT 1.55 V the stress stays at 2.21 V. The largest figure is now the LX ring
+after the ZCD release, which leaves 3.4 mA of reverse current at 2.8 V.
 
 Logic in the closed loop
 ------------------------

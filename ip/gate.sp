@@ -51,9 +51,11 @@ XPH2 HSIN KB VRECT VRECT sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=
 XNH1 HSIN P1 H1 VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNH2 H1 KB VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* high-side gate sense, trips near VRECT minus one pMOS threshold
-XPS HSON HSG VRECT VRECT sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XNS HSON HSG VSS VSS sg13_hv_nmos w=0.5u l=3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* high-side gate sense, trips near 1.8 V on a 2.8 V VRECT
+* Keep the nMOS short so HSON falls within a few hundred ps. With a 3 um nMOS it took
+* 1.5 ns, and the low side came on only after LX had dropped onto its body diode.
+XPS HSON HSG VRECT VRECT sg13_hv_pmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; sets the trip against XNS
+XNS HSON HSG VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; short, fast fall of HSON
 
 * zero-current flag, set by Z or a skipped cycle and cleared by P1
 XPZ1 Z1 P1 VRECT VRECT sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -74,13 +74,14 @@ def run(deck_text, folder, name):
     return text
 
 
-def run_until(deck_text, folder, name, vectors, enough, step, stop):
+def run_until(deck_text, folder, name, vectors, enough, step, stop, watch):
     """Run a transient in ngspice's pipe mode a step at a time until enough(waves) holds.
 
     The deck's own control block starts the transient and halts it with a
-    'stop when'. Each halt writes `vectors` (name: ngspice expression) to
-    NAME.txt, and the run resumes for `step` more seconds until enough()
-    returns true or the time reaches `stop`. Returns the last waves.
+    'stop when'. Each halt writes the `watch` names of `vectors` (name:
+    ngspice expression) to NAME.txt for enough(), and the run resumes for
+    `step` more seconds until enough() returns true or the time reaches
+    `stop`. Returns every vector of the whole run.
     """
     folder = Path(folder)
     deck = folder / f"{name}.sp"
@@ -106,13 +107,16 @@ def run_until(deck_text, folder, name, vectors, enough, step, stop):
             output.append(line)
         raise BenchError(f"{deck.name}: ngspice ended during '{text}'; see {log}")
 
+    def waves(names):
+        command(f"wrdata {waves_file.name} " + " ".join(vectors[name] for name in names))
+        return read_wrdata(waves_file, names)
+
     try:
         while True:
-            command(f"wrdata {waves_file.name} " + " ".join(vectors.values()))
-            waves = read_wrdata(waves_file, list(vectors))
-            now = float(waves["time"][-1])
-            if enough(waves) or now >= stop * (1 - 1e-9):
-                return waves
+            watched = waves(watch)
+            now = float(watched["time"][-1])
+            if enough(watched) or now >= stop * (1 - 1e-9):
+                return waves(list(vectors))
             command("delete all")
             command(f"stop when time > {now + step:.9g}")
             command("resume")

@@ -33,7 +33,7 @@ def enough(waves):
 def attempt(folder, vrect_start, vout_start):
     text = bench.render("benches/loop.sp", {"vrect_start": f"{vrect_start:.4f}", "vout_start": f"{vout_start:.4f}"},
                         {"TSTOP": f"{STOP:g}", "FIRST": f"{SETTLE + WINDOW:g}"})
-    return bench.run_until(text, folder, "loop", VECTORS, enough, STEP, STOP)
+    return bench.run_until(text, folder, "loop", VECTORS, enough, STEP, STOP, ["vrect", "hsg", "lsg"])
 
 
 def static_trip(folder):
@@ -47,9 +47,11 @@ def settle(folder):
     peak = bench.condition("coil_peak")
     load = bench.condition("load_ma") * 1e-3
 
-    # Start VOUT at the static trip and VRECT where the rectifier carries the buck's mean input current
-    vout_start = static_trip(folder)
-    sink = load * vout_start / (BUCK_EFFICIENCY * 0.9 * peak)
+    # Start VOUT where the load brings it to the static trip at the end of the settling time,
+    # and VRECT where the rectifier carries the buck's mean input current
+    trip = static_trip(folder)
+    vout_start = trip + load * SETTLE / loop.C_OUT
+    sink = load * trip / (BUCK_EFFICIENCY * 0.9 * peak)
     vrect_start, residue = bench.rectifier_level(folder, sink)
     print(f"loop: rectifier at {sink * 1e3:.4f} mA settles at {vrect_start:.4f} V "
           f"({residue:.2f} % net capacitor current)", flush=True)
