@@ -44,18 +44,24 @@ set num_threads=1
 save v(vout) v(vrect) v(xdut.above)
 
 * Stop once VOUT is up, then at the first skip decision, then 5 us later
-* Hold the step at 0.5 ns: larger steps let PSP103 iterates run away on latch nodes
+* Hold the step at 0.5 ns: larger steps let PSP103 iterates run away on latch nodes.
+* Resume only a run that stopped early: resume after the end starts the run anew.
 stop when v(vout) > 0.84
 tran 0.5n 60u 0 0.5n uic
-delete all
-stop when v(xdut.above) > 0.4
-resume
-let tfirst = time[length(time) - 1]
-let tend = tfirst + 5u
-set tend = "$&tend"
-delete all
-stop when time > $tend
-resume
+let now = time[length(time) - 1]
+if now < 60u - 1n
+  delete all
+  stop when v(xdut.above) > 0.4
+  resume
+  let now = time[length(time) - 1]
+  if now < 60u - 1n
+    let tend = now + 5u
+    set tend = "$&tend"
+    delete all
+    stop when time > $tend
+    resume
+  end
+end
 
 meas tran vrect_unloaded_v find v(vrect) at=1u
 meas tran tcross when v(vout)=0.84 rise=1

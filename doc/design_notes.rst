@@ -196,7 +196,21 @@ burst to another, so the run length follows the pulse rate. ngspice runs in
 pipe mode and the bench script resumes it one microsecond at a time until two
 periods are complete. A start at the set-point's DC crossing instead of the
 core's static trip made the first burst an approach, not a period: VOUT
-still rose by 39 % of the load over the window (tt, 1.8 V peak).
+still rose by 39 % of the load over the window (tt, 1.8 V peak). The core's
+filters also need the first few microseconds, so the figures start 4 us in,
+and VOUT starts where the load brings it down to the static trip at that
+moment (the trip plus 20 mV at 0.5 mA). This cut the 3.0 V peak run at tt
+from 32 to about 26 us of simulated time.
+
+A loop run costs 8 to 13 CPU-minutes at 1.8 and 2.2 V peak and 16 to 25 at
+3.0 V peak, where a pulse comes only every 8 to 13 us (sign-off run, one
+thread a run). That is over the plan's 17 CPU-minutes at 3.0 V peak. The
+start-up run costs about 29 CPU-minutes and the cold start about 48 for its
+110 us.
+
+Some runs at fast, 3.0 V peak still stop with 'timestep too small' with the
+gear setting (loop at 70 C after 18 us, test-mode ramp at 90 us, node srcp in
+both). The cause is not yet found.
 
 High-side gate stress at 3.0 V peak
 -----------------------------------
@@ -249,7 +263,15 @@ coldstart_rect bench (tt, 1.8 V peak) then brings VRECT to 0.86 of the peak in
 91 us, against about 60 us in the budget, with at most 1.05 mA flowing through
 both switches at once. The run takes about 21 CPU-minutes and timed out at the
 slow corner, so there is no slow figure. A 500 um switch took 118 us. A wider
-switch starts faster but costs gate drive at 3.0 V peak.
+switch starts faster but costs gate drive at 3.0 V peak. That bench ran with a
+1 ns maximum step and without the 10 fF floor, so its figure predates the
+present simulation settings.
+
+The whole-circuit cold start (coldstart bench, tt, 1.8 V peak, 2 kohm, with
+the present settings) brought VOUT only to 0.81 V in 110 us, the length that
+the cold-start budget of 60 CPU-minutes allows (48 CPU-minutes at tt), so the
+cold-start rows have no figure yet. The separate start switch of the plan is
+the intended mend.
 
 The comparator's turn-off delay is negative at most corners, because turn-off
 is started early by design. A row on it therefore needs a lower bound too.

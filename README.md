@@ -23,32 +23,44 @@ where the two cross.
 
 ## Results
 
-This first cut is simulated on schematics only (no block is drawn yet). The
-figures below come from one `signoff run signoff/postcoilregulator.toml` of this
-revision in a fresh clone (`.ci/run`), at the corners tt (27 C), slow (ss, 0 C)
-and fast (ff, 70 C) unless a row names another temperature. A row without a
-figure did not produce one in that run, and the reason is in
-`signoff/pending`.
+Every block is simulated as a schematic (no block is drawn yet) with a 10 fF
+floor on every net for wire loads. The figures below come from one sign-off
+run of these circuits and benches in a fresh clone (`.ci/run`), at the corners tt (27 C),
+slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives), unless a row
+names its own temperatures. Where a cell is empty the run gave no figure, and
+the reason is in `signoff/pending`.
 
-| row | limit | tt | slow | fast | source |
-|---|---|---|---|---|---|
-| rect_ratio, VRECT/peak at 2.0 V, 0.5 mA | ≥ 0.80 | 0.914 | 0.910 | 0.912 | rectifier bench, schematic |
-| control_current from VOUT | ≤ 2 uA | 1.40 uA | | | control bench, schematic |
-| trip_sigma, 30 samples at 0 / 70 C | ≤ 53.3 mV (stretch) | 34.6 / 32.1 mV | | | setpoint bench, schematic |
-| logic_bench, logic_reset | 0 | 0, 0 | | | Icarus benches, RTL |
-| mean VOUT, 1.8 V peak, 0.5 mA, 0 / 70 C | 0.84 to 1.16 V | | 1.111 / 1.110 V, not settled | | loop bench, schematic |
-| efficiency, 1.8 V peak, 0 / 70 C | ≥ 40 % | | 53.7 / 52.7 %, not settled | | loop bench, schematic |
-| ripple, 1.8 V peak, 0 / 70 C | (3.0 V row: ≤ 80 mV) | | 9.1 / 11.3 mV | | loop bench, schematic |
-| mean VOUT, 2.2 V peak, 1 mA (deliver) | 0.84 to 1.16 V | stopped | 1.103 V, not settled | stopped | loop bench, schematic |
-| deliver_tt, 3.0 V peak and test-mode rows | | stopped | stopped | stopped | loop bench: 'timestep too small' |
-| startup_time, cold_start | ≤ 150 us | stopped | start-up stopped, cold start not reached in 60 us | stopped | start-up and cold-start benches |
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| mean VOUT, 1.8 V peak, 0.5 mA, 0 / 70 C (vout_low, vout_high) | 0.84 to 1.16 V | 1.010 / 1.003 V | 1.113 / 1.110 V | 0.851 / 0.846 V |
+| mean VOUT, 3.0 V peak, 0.5 mA, 0 / 70 C | 0.84 to 1.16 V | 1.030 / 1.026 V | 1.149 / 1.147 V | 0.876 V / stopped |
+| efficiency, 1.8 V peak, 0 / 70 C | ≥ 40 % | 55.2 / 55.7 % | 47.4 / 49.4 % | 56.7 / 55.5 % |
+| efficiency, 3.0 V peak, 0 / 70 C | ≥ 40 % | 39.0 / 38.8 % | 42.3 / 39.4 % | 34.2 % / stopped |
+| ripple, 3.0 V peak, 0 / 70 C | ≤ 80 mV | 54.0 / 54.2 mV | 46.7 / 44.4 mV | 68.9 mV / stopped |
+| mean VOUT, 2.2 V peak, 1 mA (deliver, deliver_tt) | 0.84 to 1.16 V | 1.011 V | 1.129 V | 0.844 V |
+| rect_ratio, VRECT over peak at 2.0 V, 0.5 mA | ≥ 0.80 | 0.878 | 0.853 | 0.889 |
+| start-up to 0.84 V, 1.8 V peak, 2 kohm | ≤ 150 us | 22.1 us | 27.1 us | 21.2 us |
+| start-up peak | ≤ 1.25 V | 1.018 V | 0.910 V | 0.854 V |
+| cold start to 0.84 V, from 0 V | ≤ 150 us | not reached in 110 us | not reached in 110 us | 77.2 us |
+| cold-start peak | ≤ 1.25 V | | | 0.850 V |
+| test-mode trip against the loop's minimum | ≤ 30 mV | 12.1 mV | 9.8 mV | stopped |
+| control current from VOUT | ≤ 2 uA | 1.49 uA | | |
+| trip sigma, 30 samples, 0 / 70 C (stretch) | ≤ 53.3 mV | 34.5 / 32.1 mV | | |
+| gate stress at 3.0 V peak, 0 / 70 C (project row) | ≤ 3.3 V | 3.00 / 3.12 V | 3.05 / 3.14 V | 3.00 V / stopped |
+| LS without HS at 3.0 V peak (project row) | 0 | 0 / 0 | 0 / 0 | 0 / stopped |
+| logic bench, reset test | 0 | 0, 0 | | |
 
-The set-point's trip (setpoint bench without mismatch, schematic) is 1.008 V at
-tt, 1.128 V at ss, 0 C and 0.843 V at ff, 70 C. No run of the whole
-loop has yet reached its end at typical, so the main row deliver_tt is not met.
-A run of an earlier revision of the rectifier and buck (outside sign-off, tt,
-2.2 V peak, 1 mA) held VOUT between 0.99 and 1.01 V, delivering two cycles in
-three, for the 15.8 us it lasted. The design notes list the open problems.
+Each loop figure is taken over at least two whole pulse periods from the loop
+bench, each start-up and cold-start figure from its own bench, all on
+schematics. "Stopped" marks a run that ended with 'timestep too small' before
+its figure. The drift at typical (1.8 V peak, 0 to 70 C) is 6.7 mV.
+
+The closed loop regulates at typical at 1.8, 2.2 and 3.0 V peak. Its open
+problems are the set-point's corner spread (the trip moves from 0.84 V at fast
+to 1.13 V at slow), delivery at slow and 1.8 V peak (every cycle delivers and
+VOUT still falls), efficiency at 3.0 V peak, the cold start, and runs at fast,
+3.0 V peak that stop with 'timestep too small'. The design notes record each
+failure met so far with its cause and fix.
 
 ## Use
 
@@ -58,6 +70,11 @@ NumPy and pytest, and the sign-off command `signoff`. The project signs off
 with `signoff` alone: its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failure is on the pending list in
 `signoff/pending`.
+
+The benches share one set of simulation settings: gear integration at
+reltol 1e-3, a maximum step of 0.5 ns wherever the rectifier or the buck
+switches, 10 fF on every net, and 1 pF from each coil terminal to VSS for the
+bond pads. The design notes give the reasons and what the settings cost.
 
 | command | what it does |
 |---|---|
