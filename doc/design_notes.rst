@@ -202,11 +202,13 @@ and VOUT starts where the load brings it down to the static trip at that
 moment (the trip plus 20 mV at 0.5 mA). This cut the 3.0 V peak run at tt
 from 32 to about 26 us of simulated time.
 
-A loop run costs 8 to 13 CPU-minutes at 1.8 and 2.2 V peak and 16 to 25 at
-3.0 V peak, where a pulse comes only every 8 to 13 us (sign-off run, one
-thread a run). That is over the plan's 17 CPU-minutes at 3.0 V peak. The
-start-up run costs about 29 CPU-minutes and the cold start about 48 for its
-110 us.
+In the sign-off run (eight one-thread runs at a time on eight cores, wall
+time a run) a loop run took 8 to 15 minutes at 1.8 and 2.2 V peak and 18 to
+33 at 3.0 V peak, where a pulse comes only every 8 to 13 us. That is over the
+plan's 17 CPU-minutes at 3.0 V peak. A start-up run took 22 to 44 minutes
+(29 CPU-minutes at tt alone, over the plan's 30 with the contention), a cold
+start 45 to 58 for its 110 us, a test-mode run 18 to 20, and a set-point
+sample at most 12 s. The whole sign-off run took 81 minutes.
 
 Some runs at fast, 3.0 V peak still stop with 'timestep too small' with the
 gear setting (loop at 70 C after 18 us, test-mode ramp at 90 us, node srcp in
@@ -227,7 +229,9 @@ in the buck bench (benches/buck.sp, VRECT 2.8 V, two delivering cycles) is
 then 3.01 V at tt, 3.07 V at ss and 3.05 V at ff (trapezoidal runs), and
 3.00 V at tt with the gear setting now in use. LX stays above -0.35 V. At
 VRECT 1.55 V the stress stays at 2.21 V. The largest figure is now the LX ring
-after the ZCD release, which leaves 3.4 mA of reverse current at 2.8 V.
+after the ZCD release, which leaves 3.4 mA of reverse current at 2.8 V and
+5.4 mA at 1.55 V (buck bench, tt), so the ZCD releases late. The ZCD itself
+was not changed here.
 
 Logic in the closed loop
 ------------------------
