@@ -12,7 +12,7 @@ build:
 	$(PYTHON) scripts/build_cosim.py
 	$(PYTHON) scripts/build_gates.py
 
-test: build
+test: build layout
 	$(PYTHON) -m pytest tests
 	$(PYTHON) scripts/signoff_all.py
 
@@ -34,7 +34,10 @@ sweeps:
 logic:
 	$(PYTHON) scripts/logic_bench.py
 
-layout model datasheet:
+layout:
+	$(PYTHON) scripts/layout.py
+
+model datasheet:
 	$(PYTHON) scripts/not_built.py $@
 
 clean:

@@ -49,7 +49,6 @@ save v(vrect) v(vbuck) v(lx) v(vout) i(vmeas) i(lbuck) v(xbuck.hsg) v(xbuck.lsg)
 * Start every node at 0 V: an operating point does not converge with the latches and PSP103.
 echo "bench: transient 0 to 5 us"
 tran 0.5n 5u 0 0.5n uic
-rusage totaltime
 
 * check that the run reached its end
 echo "bench: measuring"
@@ -163,5 +162,10 @@ echo "reverse_current_ua = $&reverse_ua"
 echo "charge_per_pulse_nc = $&charge_nc"
 echo "supply_charge_deliver_nc = $&supply_nc"
 echo "supply_charge_skip_nc = $&skip_nc"
+
+* Report the run
+let run_end = time[length(time) - 1] * 1e6
+echo "run: simulated $&run_end us"
+rusage all
 .endc
 .end

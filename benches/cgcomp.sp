@@ -46,5 +46,10 @@ let supply = supply_avg*1e6
 echo "turnoff_delay_ns = $&turnoff"
 echo "turnon_delay_ns = $&turnon"
 echo "supply_ua = $&supply"
+
+* Report the run
+let run_end = time[length(time) - 1] * 1e6
+echo "run: simulated $&run_end us"
+rusage all
 .endc
 .end

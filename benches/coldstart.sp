@@ -36,32 +36,12 @@ xdut coilp srcn vrect lx vout 0 ph1 ph2 test trip postcoilregulator
 
 .control
 set num_threads=1
+set numdgt=15
 save v(vout) v(vrect) v(xdut.above)
 
-* Stop once VOUT is up, then at the first skip decision, then 5 us later
-* Hold the step at 0.5 ns: larger steps let PSP103 iterates run away on latch nodes.
-* Resume only a run that stopped early: resume after the end starts the run anew.
-stop when v(vout) > 0.84
-tran 0.5n 110u 0 0.5n uic
-let now = time[length(time) - 1]
-if now < 110u - 1n
-  delete all
-  stop when v(xdut.above) > 0.4
-  resume
-  let now = time[length(time) - 1]
-  if now < 110u - 1n
-    let tend = now + 5u
-    set tend = "$&tend"
-    delete all
-    stop when time > $tend
-    resume
-  end
-end
-
-meas tran tcross when v(vout)=0.84 rise=1
-meas tran vout_peak_v max v(vout)
-let cold_start_us = tcross * 1e6
-echo "cold_start_us = $&cold_start_us"
-echo "vout_peak_v = $&vout_peak_v"
+* Hold the step at 0.5 ns: larger steps let PSP103 iterates run away on latch nodes
+* The bench script resumes the run until 5 us past the first skip decision.
+stop when time > $FIRST
+tran 0.5n $TSTOP 0 0.5n uic
 .endc
 .end

@@ -61,5 +61,10 @@ let forward_peak = vecmax(forward_p + forward_n)*1e3
 echo "short_peak_ma = $&short_peak"
 echo "reverse_peak_ma = $&reverse_peak"
 echo "forward_peak_ma = $&forward_peak"
+
+* Report the run
+let run_end = time[length(time) - 1] * 1e6
+echo "run: simulated $&run_end us"
+rusage all
 .endc
 .end

@@ -26,5 +26,10 @@ tran 5n 12u
 meas tran iq avg i(vout) from=2u to=12u
 let control_ua = -iq * 1e6
 echo "control_ua = $&control_ua"
+
+* Report the run
+let run_end = time[length(time) - 1] * 1e6
+echo "run: simulated $&run_end us"
+rusage all
 .endc
 .end

@@ -48,5 +48,10 @@ echo "delay_ns = $&delay_ns"
 echo "static_high_ua = $&static_high"
 echo "static_low_ua = $&static_low"
 echo "static_ua = $&static_ua"
+
+* Report the run
+let run_end = time[length(time) - 1] * 1e6
+echo "run: simulated $&run_end us"
+rusage all
 .endc
 .end

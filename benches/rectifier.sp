@@ -45,6 +45,8 @@ while pass < 6
   alterparam start = $&guess
   reset
   tran 0.1n 1.2u
+  let run_end = time[length(time) - 1] * 1e6
+  echo "run: simulated $&run_end us"
   meas tran vrect_start find v(vrect) at=0
   meas tran vrect_mean avg v(vrect) from=0.7u to=1.2u
   meas tran net_current avg i(Vcap) from=0.7u to=1.2u
@@ -86,5 +88,6 @@ let loss = (input_power - output_power)*1e6
 let efficiency = 100*output_power/input_power
 echo "rect_loss_uw = $&loss"
 echo "rect_efficiency_pct = $&efficiency"
+rusage all
 .endc
 .end

@@ -37,7 +37,12 @@ while $step < 11
     end
   end
   alter vbase dc = $level
-  tran 20n 2u
+
+  * Cap the step at 10 ns. At the default 20 ns some decisions within a
+  * fraction of a millivolt of the trip stopped with 'timestep too small'.
+  tran 20n 2u 0 10n
+  let run_end = time[length(time) - 1] * 1e6
+  echo "run: simulated $&run_end us"
   meas tran decision find v(above) at=1.95u
   meas tran supply find v(vout) at=1.95u
   let above = decision gt (supply / 2)
@@ -70,5 +75,6 @@ let trip = ($low + $high) / 2
 let core_ua = -iq * 1e6
 echo "trip_v = $&trip"
 echo "core_ua = $&core_ua"
+rusage all
 .endc
 .end

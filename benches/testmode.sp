@@ -49,5 +49,10 @@ save v(vout) v(trip) v(ph1) v(lx)
 * Neither the rectifier nor the buck switches here, so the step may reach 5 ns
 tran 5n 103u 0 5n uic
 wrdata $WAVES v(vout) v(trip) v(ph1) v(lx)
+
+* Report the run
+let run_end = time[length(time) - 1] * 1e6
+echo "run: simulated $&run_end us"
+rusage all
 .endc
 .end

@@ -214,6 +214,21 @@ Some runs at fast, 3.0 V peak still stop with 'timestep too small' with the
 gear setting (loop at 70 C after 18 us, test-mode ramp at 90 us, node srcp in
 both). The cause is not yet found.
 
+Start-up run past its time-out
+------------------------------
+
+The start-up and cold-start decks stopped the transient with three 'stop when'
+conditions (VOUT at 0.84 V, the first skip decision, 5 us later) and resumed
+it from the control block. Once those resumes were wrapped in 'if' blocks, so
+that a finished run was not resumed, the start-up run at tt and at slow no
+longer ended within 60 minutes (60 CPU-minutes at tt against about 38 before,
+``signoff sim ... startup --corner tt,slow``), and the sign-off run failed on
+the start-up rows. The cause inside ngspice was not found. Both benches are now
+command benches like the loop: ngspice runs in pipe mode, the bench script
+resumes it one microsecond at a time, and it stops 5 us after the first skip
+decision that follows VOUT's crossing of 0.84 V, or at the bench's end
+(60 us, 110 us for the cold start).
+
 High-side gate stress at 3.0 V peak
 -----------------------------------
 

@@ -1,6 +1,7 @@
 """Command benches: decks built on the header and netlist that signoff gives."""
 
 import os
+import resource
 import subprocess
 from pathlib import Path
 
@@ -52,6 +53,26 @@ def render(template, params, tokens):
     return "\n".join([title, header, settings, f".include {KIT_CELLS}", cells, *rest]) + "\n"
 
 
+def child_cpu():
+    """CPU seconds of every finished child process so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def record(folder, name, simulated_us, cpu_s):
+    """Add one ngspice run to the folder's run list."""
+    with open(Path(folder) / "runlist.txt", "a") as runs:
+        runs.write(f"{name} {simulated_us:.3f} {cpu_s:.1f}\n")
+
+
+def simulated(text):
+    """Simulated time in us from the 'run: simulated' lines a deck prints."""
+    found = [float(line.split()[2]) for line in text.splitlines() if line.startswith("run: simulated ")]
+    if not found:
+        raise BenchError("the deck printed no 'run: simulated' line")
+    return sum(found)
+
+
 def problems(text):
     """ngspice's error and stop lines in a run's output."""
     return [line for line in text.splitlines()
@@ -64,6 +85,7 @@ def run(deck_text, folder, name):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
+    start = child_cpu()
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     text = result.stdout + result.stderr
@@ -71,6 +93,7 @@ def run(deck_text, folder, name):
     if result.returncode != 0 or found:
         raise BenchError(f"{deck.name}: ngspice failed (exit {result.returncode}): "
                          + "; ".join(found[:3]) + f"; see {log}")
+    record(folder, name, simulated(text), child_cpu() - start)
     return text
 
 
@@ -89,6 +112,8 @@ def run_until(deck_text, folder, name, vectors, enough, step, stop, watch):
     waves_file = folder / f"{name}.txt"
     deck.write_text(deck_text)
     output = []
+    start = child_cpu()
+    reached = 0.0
     process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=folder, stdin=subprocess.PIPE,
                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     tags = iter(range(1_000_000))
@@ -115,6 +140,7 @@ def run_until(deck_text, folder, name, vectors, enough, step, stop, watch):
         while True:
             watched = waves(watch)
             now = float(watched["time"][-1])
+            reached = now
             if enough(watched) or now >= stop * (1 - 1e-9):
                 return waves(list(vectors))
             command("delete all")
@@ -125,6 +151,7 @@ def run_until(deck_text, folder, name, vectors, enough, step, stop, watch):
         output.append(process.stdout.read())
         process.wait()
         log.write_text("".join(output))
+        record(folder, name, reached * 1e6, child_cpu() - start)
 
 
 def figure(text, name):

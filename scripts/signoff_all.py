@@ -20,10 +20,16 @@ def main():
         print(f"signoff: run {relative}", flush=True)
         start = time.monotonic()
         result = subprocess.run(["signoff", "run", str(relative), "-j", str(os.cpu_count() or 2)], cwd=ROOT)
-        print(f"signoff: {relative} took {time.monotonic() - start:.0f} s wall time, exit {result.returncode}",
-              flush=True)
+        wall = time.monotonic() - start
+        print(f"signoff: {relative} took {wall:.0f} s wall time, exit {result.returncode}", flush=True)
         if result.returncode != 0:
             failed.append(str(relative))
+
+        # Print the run list against the budget
+        listed = subprocess.run([sys.executable, str(ROOT / "scripts/runlist.py"),
+                                 str(ROOT / "build/signoff" / config.stem), f"{wall:.0f}"], cwd=ROOT)
+        if listed.returncode != 0:
+            failed.append(f"{relative} (run list)")
     if failed:
         sys.exit(f"signoff: failed: {', '.join(failed)}")
 
