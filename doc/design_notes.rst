@@ -106,6 +106,93 @@ times the unit width cut it to 16 mV at twice the current. The 3-sigma goals
 need about a quarter of the present sigma, which at the same current means
 units of twice the width in stacks of twice the length.
 
+Set-point corner spread
+-----------------------
+
+The diode of the first set-point (37/0.13 um) cancelled the pair's drift at
+typical only: the trips still ran from 0.843 V (ff, 70 C) to 1.128 V (ss, 0 C),
+with a mismatch sigma of 34.5 mV. Cause: the trip is VOUT = VT_pair +
+(VT_pair - VD)/(x - 1), with x the pair's slope over the divider ratio, so the
+pair's threshold shift reaches VOUT about 2.4 times while a wide diode's shift
+cancels little of it. In this kit the ss-to-ff shift of VT grows as the device
+narrows, so a diode of narrow fingers shifts more than a pair of wide units.
+
+Fix: the pair is built from 1/8 um units (4 in M2, 24 in M1, so gamma is
+1/6), which shift only about 73 mV from ss to ff, and the alpha-leg
+diode is 480 fingers of 0.3/16 um in four equal instances, whose drop moves
+about 87 mV over the MOS corners. Alpha takes 6/11 of VOUT less that drop
+(R2 of 5 and R1 of 6 segments of 1/250 um rhigh), so it moves as far as xi.
+0.15 um fingers overcompensated against the long units. The finger count sets
+how far below threshold the diode runs, and with it the drift over temperature.
+The set-point has 32 MOS instances (73 before) and draws 0.71 uA at typical,
+27 C (0.59 to 0.85 uA over the corner points).
+
+Static trips (setpoint bench with the latch, no mismatch; ss and ff each with
+wcs and bcs rhigh):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - 0 C
+     - 27 C
+     - 70 C
+   * - tt
+     - 1.006 V
+     - 1.011 V
+     - 1.016 V
+   * - ss, wcs rhigh
+     - 1.021 V
+     -
+     - 1.052 V
+   * - ss, bcs rhigh
+     - 0.946 V
+     -
+     - 0.962 V
+   * - ff, wcs rhigh
+     - 1.033 V
+     -
+     - 1.030 V
+   * - ff, bcs rhigh
+     - 0.967 V
+     -
+     - 0.952 V
+
+The eleven points lie between 0.946 and 1.052 V. The rhigh sheet corner now
+dominates: wcs against bcs moves the trip by 60 to 75 mV. The trip sigma over
+30 samples at typical is 13.4 mV at 0 C and 14.0 mV at 70 C. About 11 mV of it
+is the latch's own offset (1.05 mV at its input over a slope of 0.096 V/V),
+6.3 mV the pair and 4.1 mV the resistors. A 52-instance variant (1/4 um units,
+4 x 92 fingers of 0.3/8 um) reached 11.4 and 12.0 mV, but its bench at ss,
+0 C stopped with 'timestep too small', so it was not taken. A sample costs
+about 9 CPU-s.
+
+The setpoint bench caps its step at 10 ns. At the default 20 ns one mismatch
+sample stopped with 'timestep too small' within a fraction of a millivolt of
+the trip, and a sample that stops leaves the sigma row without a figure.
+
+Drawn core
+----------
+
+The core is drawn by layout/core.py from the kit's PCells and extracted with
+Magic (capacitance only). Magic writes every finger as a transistor of its own
+(about 540 for the core), and ngspice then crawls through the decisions, so
+``make layout`` merges parallel fingers of one size into one instance with ng
+and drops dummies shorted on all three terminals, and the sign-off simulates
+that netlist. Traps met while drawing:
+
+- The nmos and pmos PCells take the total width, so a strip of K units needs
+  w = K times the unit width and ng = K.
+- A multi-finger PCell wired only at its end columns is a series stack. Its
+  floating middle contacts fail M1.d and are padded.
+- ptap1 and ntap1 draw vertically and are turned for strips. ntap1 also draws
+  nBuLay, so it is 1 um wide (NBL.a).
+- Long neighbouring latch tracks coupled clk to outa and outxb to ALPHA
+  unevenly (+45 mV on the trip). Grounded shield tracks around each pair and
+  matched drop lengths cut the imbalance to 0.2 fF.
+- The rhigh segments' pitch follows their width: 1 um segments at the 0.5 um
+  segments' 1.6 um pitch broke pSD.b, EXTB.b, EXTB.c and Sal.b.
+
 Closed loop stops with 'timestep too small'
 -------------------------------------------
 

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by working concrete cases through it.
 Each finding below is kept with its severity, the fix taken into the design (or
 the reason there is none) and the bench or run that now covers it. A second
-reading of the plan added findings 13 to 15.
+reading of the plan added findings 13 to 15. A review of the first cut added
+findings 16 to 27, and a review of the changed plan findings 28 to 32.
 
 .. list-table::
    :header-rows: 1
@@ -129,3 +130,124 @@ reading of the plan added findings 13 to 15.
        (L/W of 42 and 21). The pair draws 0.78 uA at VOUT = 1.0 V.
      - Setpoint bench with 30 mismatch samples at 0 and 70 C; control
        bench.
+   * - 16
+     - Every closed-loop run of the first cut stopped with 'timestep too
+       small' (tt, 2.2 V peak, 1 mA at 4.2 us). Newton iterates on small
+       latch nodes ran to kilovolts at a 10 ns step and PSP103 returned NaN.
+     - Serious
+     - 10 fF on every net (one cshunt), a 0.5 ns maximum step wherever the
+       rectifier or buck switches, gear integration at reltol 1e-3,
+       precharged starts, 1 pF coil pads. The gear setting reads the
+       rectifier charge 5 to 7 % high against a 0.1 ns reference, and runs at
+       fast, 3.0 V peak still stop.
+     - Every loop, start-up, cold-start and test-mode row reaching its end;
+       the stopped points are on the pending list.
+   * - 17
+     - At a 10 ns step the rectifier skipped 24 of 41 half cycles, which it
+       does not do in continuous time.
+     - Serious
+     - As finding 16. The rectifier bench keeps a 0.1 ns step.
+     - Row rect_ratio and every loop row.
+   * - 18
+     - Efficiency at 3.0 V peak, fast, 70 C was about 34.6 %, because the
+       comparators' 10 MHz drive of the 660 um switches cost 526 uW.
+     - Serious
+     - RECTIFIER_FIX
+     - Row efficiency at 3.0 V peak, every corner, 0 and 70 C.
+   * - 19
+     - The rectifier bench's tank started at 0 A, so a decaying DC current
+       overstated its loss by 84 to 212 uW.
+     - Minor
+     - RECTIFIER_BENCH_FIX
+     - The rectifier bench's loss figure.
+   * - 20
+     - The set-point tripped from 0.843 V (ff, 70 C) to 1.128 V (ss, 0 C)
+       with a 34.6 mV sigma, so the window was missed at both ends with three
+       sigma.
+     - Serious
+     - A pair of 1/8 um units against an alpha-leg diode of 480 narrow 0.3/16
+       um fingers, whose larger threshold shift cancels the pair's. Eleven
+       corner points 0.946 to 1.052 V, sigma 13.4 and 14.0 mV (design notes).
+     - Rows vout_low and vout_high, trip_sigma, the 3-sigma goals and the
+       drift goal; core_trip on the drawn core.
+   * - 21
+     - The core's device count sets the CPU of every loop run (115 CPU-s for
+       a 4 us loop run with the first set-point).
+     - Serious
+     - The set-point has 32 MOS instances instead of 73. CI prints a run list
+       with each run's simulated time and CPU against its budget.
+     - The run list printed by CI.
+   * - 22
+     - The loop bench started VRECT from a guess and could not settle it in
+       22 us, and at 3.0 V peak its window held one pulse.
+     - Minor
+     - VRECT starts where a rectifier run at the buck's mean input current
+       has no net capacitor current, VOUT at the core's static trip, and the
+       figures come from at least two whole pulse periods.
+     - Rows loop_settled and loop_settled_full_load.
+   * - 23
+     - After each pulse at 1.8 and 2.2 V peak LX rang up to about twice VOUT,
+       above VRECT, and the ZCD released 12.7 ns late at ss.
+     - Minor
+     - Not built yet: the LX-to-VOUT damping switch and a ZCD with larger
+       input devices.
+     - Row hv_stress; the buck bench's LX excursion figure.
+   * - 24
+     - The switch wells dipped 0.37 V below VRECT at each turn-on.
+     - Minor
+     - WELL_FIX
+     - The rectifier bench's well forward-bias figure.
+   * - 25
+     - make typ stopped, the buck bench lacked a parameter, notes disagreed
+       with netlists, sizing reasons were missing and CI built the logic
+       twice.
+     - Minor
+     - The loop runs to its end, so make typ prints its table; the buck bench
+       sets its own VRECT; sizing comments beside every device; CI builds
+       once. The bench drivers stay in scripts/.
+     - make typ; signoff sim on each bench.
+   * - 26
+     - At 3.0 V peak the HS gate saw 3.49 V (tt) and 3.63 V (fast) gate to
+       drain while LX sat on the LS body diode after HS turn-off.
+     - Serious
+     - A stronger HS-off sensing inverter (12/0.5 um pMOS against 0.5/0.6 um
+       nMOS) turns LS on before LX reaches the body diode.
+     - Row hv_stress at 3.0 V peak, 0 and 70 C.
+   * - 27
+     - At slow, 1.8 V peak, 0.5 mA the loop delivered every cycle and still
+       lost charge, because the slow trip (1.128 V) asked for more than a
+       pulse carries.
+     - Serious
+     - The new set-point trips near 1.02 V at ss, 0 C, which raises the pulse
+       charge.
+     - Rows loop_settled and vout_low at slow, 1.8 V peak.
+   * - 28
+     - The simulation budget did not close: about 520 instances and 843
+       CPU-minutes for CI.
+     - Serious
+     - A 32-instance set-point, a run list printed by CI against each bench's
+       budget, and the specification's 30-minute aim printed as unmet.
+     - The run list and CI's wall time.
+   * - 29
+     - With 300 um run switches alone the cold start takes about 190 us.
+     - Serious
+     - START_FIX
+     - Rows cold_start and cold_start_peak.
+   * - 30
+     - The ZCD's mismatch (about 27 ns at 3 sigma) and an nMOS damping switch
+       turn release errors into lost charge.
+     - Serious
+     - Not built yet: a ZCD with input devices of at least 60 um2 and a CMOS
+       damping switch.
+     - A 30-sample run of the buck bench at slow, 1.8 V peak (not yet run).
+   * - 31
+     - Comparator tails fed 1:1 from VOUT would draw about 16 uA from VOUT.
+     - Minor
+     - TAIL_FIX
+     - Row control_current.
+   * - 32
+     - Whole-loop runs passed only with 10 fF a net, not the 3 fF of the
+       wire-load rule.
+     - Minor
+     - A 10 fF floor on every net (cshunt).
+     - Every loop row reaching its end.

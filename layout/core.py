@@ -20,6 +20,15 @@ CAP_SIDE = 18.0
 
 # Set-point array
 PAIR_ROWS = 4
+PAIR_SIDE_UNITS = 3
+DIODE_ROW_FINGERS = 5
+DIODE_BLOCKS = 4
+DIODE_PAIRS = 12
+DIODE_PAIR_PITCH = 2.9
+if PAIR_ROWS * 2 * PAIR_SIDE_UNITS != PAIR_BOTTOM_UNITS or PAIR_ROWS != PAIR_TOP_UNITS:
+    raise SystemExit("error: the pair rows do not hold the pair's units")
+if DIODE_BLOCKS * DIODE_PAIRS * 2 * DIODE_ROW_FINGERS != DIODE_FINGERS:
+    raise SystemExit("error: the diode rows do not hold the diode's fingers")
 
 # Routing grid
 SEGMENT_PITCH = 2.1
@@ -29,6 +38,7 @@ STUB = 0.26
 VIA = 0.19
 PAD = 0.4
 DEVICE_GAP = 1.0
+LATCH_GAP = 1.5
 
 OUTPUT = os.environ.get("CORE_GDS", "build/gds/core.gds")
 
@@ -76,8 +86,9 @@ def pcell(name, params, x, y, rotation=0):
     return shapes
 
 
-# Latch nodes that must see the same wiring, since 1 fF between outa and outx moves the trip by 3 mV
-TWINS = {"outa": ["outx"], "outab": ["outxb"]}
+# Latch outputs that must see the same wiring. The cross-coupled nodes balance without this, as each takes
+# the near track in one channel and the far one in the other.
+TWINS = {"outab": ["outxb"]}
 TWINS.update({twin: [net] for net, twins in list(TWINS.items()) for twin in twins})
 
 
@@ -196,7 +207,7 @@ def place_row(devices, x0, y0, upper_nets, lower_nets, ptap=True):
                 else:
                     # Give floating contacts between series gates the minimum Metal1 area
                     box("Metal1", column - 0.13, y0, column + 0.13, y0 + 0.45)
-        device.x, device.right = x, metal[-1].right + 0.07
+        device.x, device.right, device.column_x = x, metal[-1].right + 0.07, columns
         x = device.right + DEVICE_GAP
     right_end = x - DEVICE_GAP
     if ptap:
@@ -217,7 +228,7 @@ def gap(width):
     return Mos("gap", width, 0, 1, [], None)
 
 
-# Place the latch, its pMOS on the left
+# Latch devices, pMOS on the left and the cross-coupled pairs in the middle
 latch = [
     Mos("pmos", 0.5, 0.13, 1, ["VOUT", "ph2b"], "PH2"),
     Mos("pmos", 1.0, 0.13, 1, ["VOUT", "clk"], "ph2b"),
@@ -226,109 +237,143 @@ latch = [
     Mos("pmos", 8.0, 1.0, 2, ["q", "tail", "q"], "XI"),
     Mos("pmos", 8.0, 1.0, 2, ["q", "tail", "q"], "XI"),
     Mos("pmos", 8.0, 1.0, 2, ["p", "tail", "p"], "ALPHA"),
-    Mos("pmos", 8.0, 0.5, 2, ["outa", "p", "outa"], "outx"),
-    Mos("pmos", 8.0, 0.5, 2, ["outx", "q", "outx"], "outa"),
-    Mos("pmos", 0.5, 0.13, 1, ["VOUT", "outab"], "outa"),
-    Mos("pmos", 0.5, 0.13, 1, ["VOUT", "outxb"], "outx"),
     Mos("pmos", 1.0, 0.13, 1, ["VOUT", "ABOVE"], "outab"),
     Mos("pmos", 1.0, 0.13, 1, ["VOUT", "dum"], "outxb"),
-    gap(3.0),
+    Mos("pmos", 0.5, 0.13, 1, ["VOUT", "outab"], "outa"),
+    Mos("pmos", 0.5, 0.13, 1, ["VOUT", "outxb"], "outx"),
+    Mos("pmos", 8.0, 0.5, 2, ["outa", "p", "outa"], "outx"),
+    Mos("pmos", 8.0, 0.5, 2, ["outx", "q", "outx"], "outa"),
+    gap(LATCH_GAP),
     Mos("nmos", 8.0, 2.0, 2, ["VSS", "outa", "VSS"], "outx"),
     Mos("nmos", 8.0, 2.0, 2, ["VSS", "outx", "VSS"], "outa"),
-    Mos("nmos", 1.2, 0.52, 1, ["VSS", "p"], "clk"),
-    Mos("nmos", 1.2, 0.52, 1, ["VSS", "q"], "clk"),
-    Mos("nmos", 1.2, 0.52, 1, ["VSS", "outa"], "clk"),
-    Mos("nmos", 1.2, 0.52, 1, ["VSS", "outx"], "clk"),
-    Mos("nmos", 0.3, 0.13, 1, ["VSS", "ph2b"], "PH2"),
-    Mos("nmos", 0.5, 0.13, 1, ["VSS", "clk"], "ph2b"),
     Mos("nmos", 0.3, 0.13, 1, ["VSS", "outab"], "outa"),
     Mos("nmos", 0.3, 0.13, 1, ["VSS", "outxb"], "outx"),
+    Mos("nmos", 1.2, 0.52, 1, ["VSS", "outa"], "clk"),
+    Mos("nmos", 1.2, 0.52, 1, ["VSS", "outx"], "clk"),
     Mos("nmos", 0.5, 0.13, 1, ["VSS", "ABOVE"], "outab"),
     Mos("nmos", 0.5, 0.13, 1, ["VSS", "dum"], "outxb"),
+    Mos("nmos", 1.2, 0.52, 1, ["VSS", "p"], "clk"),
+    Mos("nmos", 1.2, 0.52, 1, ["VSS", "q"], "clk"),
+    Mos("nmos", 0.3, 0.13, 1, ["VSS", "ph2b"], "PH2"),
+    Mos("nmos", 0.5, 0.13, 1, ["VSS", "clk"], "ph2b"),
 ]
-# Each differential pair of tracks lies between two grounded shields
-latch_upper_nets = ["VSS", "p", "q", "VSS:1", "outa", "outx", "VSS:2", "outab", "outxb", "VSS:3",
+# Keep outa and outx short and apart, because each femtofarad on them raises the extracted trip by up to a
+# millivolt at the slow corner. They take the tracks nearest the devices, with empty tracks (-) between
+# them and the first grounded shield.
+latch_upper_nets = ["outa", "-1", "outx", "-2", "VSS:1", "p", "q", "VSS", "outab", "outxb", "VSS:3",
                     "tail", "ph2b", "clk", "ABOVE", "dum", "VOUT"]
-latch_lower_nets = ["VSS:0", "ALPHA", "XI", "VSS:1", "outa", "outx", "VSS:2", "outab", "outxb", "VSS:3",
-                    "clk", "ph2b", "PH2"]
-print("core: placing the latch")
-latch_upper, latch_lower, latch_right, latch_tap = place_row(latch, 0.0, 0.0, latch_upper_nets, latch_lower_nets)
-channels = [latch_upper, latch_lower]
-
-# Tie the pMOS well to VOUT
-pmos = [device for device in latch if device.kind == "pmos"]
-well_left, well_right = pmos[0].x, pmos[-1].right
-ntap_y = latch_upper.y["VOUT"] + 1.0
-pcell("ntap1", {"w": "1u", "l": f"{well_right - well_left:.3f}u"}, well_right, ntap_y, 90)
-box("NWell", well_left - 0.7, -0.8, well_right + 0.7, ntap_y + 1.5)
-for x in range(int(well_left) + 2, int(well_right), 8):
-    latch_upper.stub("VOUT", x + 0.5, ntap_y + 0.5)
-
-# Split the pair and the diode over the rows
-def spread(total, parts):
-    return [total // parts + (1 if n < total % parts else 0) for n in range(parts)]
+latch_lower_nets = ["outx", "-1", "outa", "-2", "VSS:1", "ALPHA", "XI", "VSS:2", "outab", "outxb",
+                    "VSS:3", "clk", "ph2b", "PH2"]
 
 
-def balanced(counts):
-    """Order strip lengths so that they mirror about the middle row."""
-    counts = sorted(counts, reverse=True)
-    return counts[0::2] + counts[1::2][::-1]
-
-
-top_units = balanced(spread(PAIR_TOP_UNITS, PAIR_ROWS))
-bottom_units = balanced(spread(PAIR_BOTTOM_UNITS, PAIR_ROWS))
-diode_side = DIODE_FINGERS // (2 * PAIR_ROWS)
-if diode_side * 2 * PAIR_ROWS != DIODE_FINGERS:
-    raise SystemExit(f"error: {DIODE_FINGERS} diode fingers do not split over {2 * PAIR_ROWS} instances")
-
-
+# Pair and diode builders
 def strip(units, first, last):
     return Mos("nmos", PAIR_UNIT_W * units, PAIR_UNIT_L, units, [first] + [None] * (units - 1) + [last], "VOUT")
 
 
-def diode():
-    columns = ["TOP" if n % 2 else "VOUT" for n in range(diode_side + 1)]
-    return Mos("nmos", DIODE_FINGER_W * diode_side, DIODE_FINGER_L, diode_side, columns, "VOUT")
-
-
 def dummy():
-    return Mos("nmos", PAIR_UNIT_W * 2, PAIR_UNIT_L, 2, [], "VSS", dummy=True)
+    return Mos("nmos", PAIR_UNIT_W, PAIR_UNIT_L, 1, [], "VSS", dummy=True)
 
 
-# Place the pair strips in the middle of each row and the diode fingers on both sides
-LANES = 4
-lane_width = LANES * PITCH + 1.0
-row_y = ntap_y + 5.0
-rows = []
-print(f"core: placing {PAIR_ROWS} pair rows, {diode_side} diode fingers a side")
+def pair_row(chain):
+    """One pair row: an M2 unit between two M1 strips, with a dummy at each end."""
+    sizes = [PAIR_SIDE_UNITS, 1, PAIR_SIDE_UNITS]
+    return [dummy()] + [strip(size, *nets) for size, nets in zip(sizes, chain)] + [dummy()]
+
+
+def diode_block(x, y):
+    """Diode rows in mirrored pairs that share their rails: TOP between pairs, VOUT in the middle of each."""
+    ng = DIODE_ROW_FINGERS
+    cell = layout.create_cell("nmos", "SG13_dev", {"w": f"{DIODE_FINGER_W * ng:.3f}u", "l": f"{DIODE_FINGER_L:.3f}u", "ng": ng})
+    local = lambda name: [p.bbox().to_dtype(layout.dbu) for p in pya.Region(cell.begin_shapes_rec(layer(name))).each_merged()]
+    columns = sorted(local("Metal1"), key=lambda one: one.left)
+    gates = local("GatPoly")
+    rails = []
+    for pair in range(DIODE_PAIRS):
+        base = y + pair * DIODE_PAIR_PITCH
+        middle = base + DIODE_PAIR_PITCH / 2
+        rails += [("TOP", base), ("VOUT", middle)]
+        for mirrored in (False, True):
+            active = base + 1.9 if mirrored else base + 0.7
+            top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, 0, mirrored, x, active + (0.3 if mirrored else 0))))
+            source_rail = base + DIODE_PAIR_PITCH if mirrored else base
+            # Drains go to the VOUT rail, sources to the TOP rail
+            for n, column in enumerate(columns):
+                end = middle if n % 2 == 0 else source_rail
+                box("Metal1", x + column.left, active + 0.15, x + column.right, end)
+
+        # Join each gate of both rows to the VOUT rail
+        for gate in gates:
+            box("GatPoly", x + gate.left, base + 1.0, x + gate.right, base + 1.9)
+            square("Cont", x + gate.center().x, middle, 0.16)
+    rails.append(("TOP", y + DIODE_PAIRS * DIODE_PAIR_PITCH))
+    return rails, x + columns[-1].right
+
+
+def draw_rails(rails, x_right, spines):
+    for net, y in rails:
+        width = 0.4 if net == "TOP" else 0.3
+        box("Metal1", spines[net] - 0.2, y - width / 2, x_right, y + width / 2)
+        stack(spines[net], y, 1, 3)
+
+
+def tap_strip(left, right, y):
+    pcell("ptap1", {"w": "0.6u", "l": f"{right - left:.3f}u"}, right, y - 0.3, 90)
+    return y, left
+
+
+def diode_stack(y):
+    """Half of the diode's blocks, each on a tap strip so that every row lies within 20 um of one (LU.b)."""
+    rails = []
+    for block in range(DIODE_BLOCKS // 2):
+        taps.append(tap_strip(device_x - 0.5, device_x + diode_width + 0.5, y))
+        block_rails, right = diode_block(device_x, y + 1.2)
+        draw_rails(block_rails, right + 0.2, spines)
+        rails += block_rails
+        y = block_rails[-1][1] + 1.2
+    return rails, y
+
+
+# Global spines between the divider and the devices
+resistor_right = (UPPER_SEGMENTS + LOWER_SEGMENTS + XI_SEGMENTS + 2) * SEGMENT_PITCH
+spine_nets = ["VSS", "ALPHA", "XI", "VSS", "VOUT", "TOP", "mid"]
+spine_x = [resistor_right + 1.5 + PITCH * n for n, _ in enumerate(spine_nets)]
+spines = {net: x for net, x in zip(spine_nets, spine_x) if net != "VSS"}
+spines["VSS"] = spine_x[0]
+device_x = spine_x[-1] + 4.0
+
+# Place the pair rows between two halves of the diode
+diode_width = DIODE_ROW_FINGERS * (DIODE_FINGER_L + 0.38)
+pair_x = device_x + 0.5
+taps = []
+channels = []
+print(f"core: placing {DIODE_BLOCKS * DIODE_PAIRS * 2} diode rows of {DIODE_ROW_FINGERS} fingers and {PAIR_ROWS} pair rows")
+lower_rails, lower_end = diode_stack(0.0)
+
+# Chain M2 up through the rows and M1 down through them
+row_y = lower_end + 2.2
+top_nodes = ["VOUT"] + [f"a{k}" for k in range(1, PAIR_ROWS)] + ["mid"]
+bottom_nodes = ["mid"] + [f"m{k}" for k in range(1, 2 * PAIR_ROWS)] + ["VSS"]
+pair_rows = []
 for row in range(PAIR_ROWS):
-    top_in = "VOUT" if row == 0 else f"top{row}"
-    top_out = "mid" if row == PAIR_ROWS - 1 else f"top{row + 1}"
-    bottom_in = "mid" if row == PAIR_ROWS - 1 else f"bottom{row + 1}"
-    bottom_out = "VSS" if row == 0 else f"bottom{row}"
-    # Even rows hold the bottom strip on the left, odd rows on the right
-    if row % 2 == 0:
-        pair = [strip(bottom_units[row], bottom_out, bottom_in), gap(DEVICE_GAP), strip(top_units[row], top_out, top_in)]
-    else:
-        pair = [strip(top_units[row], top_in, top_out), gap(DEVICE_GAP), strip(bottom_units[row], bottom_in, bottom_out)]
-    devices = [dummy(), diode(), dummy(), gap(lane_width)] + pair + [dummy(), diode(), dummy()]
-    nets = ["VOUT", "TOP"] + [net for net in dict.fromkeys([top_in, top_out, bottom_in, bottom_out]) if net not in ("VOUT",)]
-    upper, lower, right, tap_y = place_row(devices, 0.0, row_y, nets, ["VOUT"])
-    lanes_x = devices[2].right + 0.5 + PITCH * (0.5 + 0.5 * LANES)
-    rows.append((upper, lower, right, tap_y, lanes_x))
+    chain = [bottom_nodes[2 * row:2 * row + 2], top_nodes[row:row + 2], bottom_nodes[2 * row + 1:2 * row + 3]]
+    nets = list(dict.fromkeys(net for pair in chain for net in pair))
+    upper, lower, _, tap_y = place_row(pair_row(chain), pair_x, row_y, nets, ["VOUT"])
+    pair_rows.append(upper)
     channels += [upper, lower]
+    taps.append((tap_y, pair_x - 0.5))
     row_y = max(upper.y.values()) + 3.2
 
-# Join the chains from row to row, in alternate lanes so that neighbouring risers never meet
-for row in range(1, PAIR_ROWS):
-    below, here = rows[row - 1], rows[row]
-    lane_x = here[4]
-    spine(f"top{row}", lane_x - PITCH * (row % 2), [below[0], here[0]])
-    spine(f"bottom{row}", lane_x - PITCH * (2 + row % 2), [below[0], here[0]])
-array_right = max(row[2] for row in rows)
-array_top = row_y
+# Join neighbouring rows in alternate lanes, so that the risers of two junctions never meet
+for row in range(PAIR_ROWS - 1):
+    for n, net in enumerate([top_nodes[row + 1], bottom_nodes[2 * row + 2]]):
+        spine(net, pair_x - 1.0 - PITCH * (2 * (row % 2) + n), pair_rows[row:row + 2])
 
-# Interleave the divider and xi segments
+upper_rails, column_top = diode_stack(max(pair_rows[-1].y.values()) + 1.4)
+taps.append(tap_strip(device_x - 0.5, device_x + diode_width + 0.5, column_top))
+diode_rails = lower_rails + upper_rails
+
+# Interleave the divider and xi segments, their upper ends level with the top of the column
 chains = {
     "upper": (UPPER_SEGMENTS, "TOP", "ALPHA"),
     "lower": (LOWER_SEGMENTS, "ALPHA", "VSS"),
@@ -358,7 +403,7 @@ for name, n in segments:
 order = ["VSS:1", "ALPHA", "XI", "VSS", "TOP", "mid"]
 bottom_order = [net for net in order if net in bottom_nets or ":" in net] + sorted(set(bottom_nets) - set(order))
 top_order = [net for net in order if net in top_nets] + sorted(set(top_nets) - set(order))
-resistor_y = array_top + 1.2 + PITCH * len(bottom_order)
+resistor_y = column_top + 1.0 - SEGMENT_L
 res_lower = Channel(resistor_y - 1.2, -PITCH, bottom_order)
 res_upper = Channel(resistor_y + SEGMENT_L + 1.2, PITCH, top_order)
 channels += [res_lower, res_upper]
@@ -372,12 +417,39 @@ for k, (name, n) in enumerate(segments):
 for net in set(bottom_nets + top_nets):
     if net in res_lower.y and net in res_upper.y and net not in ("VSS", "TOP", "mid", "ALPHA", "XI"):
         raise SystemExit(f"error: {net} reaches both resistor channels")
-resistor_right = len(segments) * SEGMENT_PITCH
 
-# Place the filter capacitors side by side and feed them alike
+# Place the latch under the divider's ALPHA and XI ends
+finger = max(device.w / device.ng for device in latch if device.kind != "gap")
+latch_height = finger + 1.0 + PITCH * (len(latch_upper_nets) - 1) + 3.0
+latch_y = min(res_lower.y.values()) - 1.5 - latch_height
+print("core: placing the latch")
+latch_upper, latch_lower, latch_right, latch_tap = place_row(latch, device_x, latch_y, latch_upper_nets, latch_lower_nets)
+channels += [latch_upper, latch_lower]
+taps.append((latch_tap, device_x - 0.5))
+
+# Tie the pMOS well to VOUT
+pmos = [device for device in latch if device.kind == "pmos"]
+well_left, well_right = pmos[0].x, pmos[-1].right
+ntap_y = latch_upper.y["VOUT"] + 1.0
+pcell("ntap1", {"w": "1u", "l": f"{well_right - well_left:.3f}u"}, well_right, ntap_y, 90)
+box("NWell", well_left - 0.7, latch_y - 0.8, well_right + 0.7, ntap_y + 1.5)
+vout_columns = [x for device in pmos for x, net in zip(device.column_x, device.columns) if net == "VOUT"]
+for x in range(int(well_left) + 2, int(well_right), 8):
+    # Step aside from the drops of VOUT sources, whose vias would overlap
+    x = next(x + 0.5 * k for k in range(1, 16) if all(abs(x + 0.5 * k - column) > 0.8 for column in vout_columns))
+    latch_upper.stub("VOUT", x, ntap_y + 0.5)
+
+# Join each latch node's tracks over the cross-coupled pairs, outa and outx either side of the well edge
+boundary = pmos[-1].right + (DEVICE_GAP + LATCH_GAP) / 2
+for x, net in zip([-3.4, -2.2, -0.6, 0.6, 2.2, 3.4], ["clk", "outab", "outa", "outx", "outxb", "ph2b"]):
+    spine(net, boundary + x, [latch_upper, latch_lower])
+
+# Place the filter capacitors under the diode and feed them alike from the divider's lower ends
 cap_y = resistor_y + 4.0
+if cap_y + CAP_SIDE + 2.0 > 0:
+    raise SystemExit("error: no room for the filter capacitors under the diode")
 for n, net in enumerate(["ALPHA", "XI"]):
-    cap_x = resistor_right + 6.0 + n * (CAP_SIDE + 8.0)
+    cap_x = device_x + n * (CAP_SIDE + 8.0)
     pcell("cmim", {"w": f"{CAP_SIDE:.3f}u", "l": f"{CAP_SIDE:.3f}u"}, cap_x, cap_y)
     feed_x, feed_y = cap_x + CAP_SIDE / 2, res_lower.y[net]
     res_lower.reach(net, feed_x)
@@ -389,25 +461,16 @@ for n, net in enumerate(["ALPHA", "XI"]):
     res_lower.reach("VSS", ground_x)
     stack(ground_x, ground_y, 2, 5)
     box("Metal5", ground_x - 0.5, ground_y - 0.5, ground_x + 0.5, cap_y)
-cap_right = resistor_right + 6.0 + 2 * CAP_SIDE + 8.0
 
-# Join the blocks with risers on the left
+# Join the blocks with the spines
 print("core: routing")
-left = -2.0
-for net in ["VOUT", "VSS", "TOP", "mid"]:
+for net, x in zip(spine_nets, spine_x):
     extra = []
-    if net == "VSS":
-        extra = [tie(left, latch_tap, -0.5)] + [tie(left, row[3], -0.5) for row in rows]
-    spine(net, left, channels, extra)
-    left -= PITCH
-
-# Shield each pair of risers with grounded ones
-for group in (["ALPHA", "XI"], ["outa", "outx"], ["outab", "outxb"], ["clk", "ph2b"]):
-    spine("VSS", left, channels)
-    left -= PITCH
-    for net in group:
-        spine(net, left, [latch_lower, res_lower] if net in ("ALPHA", "XI") else [latch_upper, latch_lower])
-        left -= PITCH
+    if net == "VSS" and x == spine_x[0]:
+        extra = [tie(x, tap_y, tap_left) for tap_y, tap_left in taps]
+    if net in ("VOUT", "TOP"):
+        extra = [y for rail, y in diode_rails if rail == net]
+    spine(net, x, channels, extra)
 
 # Balance the inputs and the latch's own pairs
 res_lower.match("ALPHA", "XI")

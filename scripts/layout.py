@@ -31,7 +31,7 @@ def number(text):
 def merge_fingers(source, target):
     """Fold parallel fingers of one size into one instance with ng, and drop shorted dummies.
 
-    Magic writes each finger as a transistor of its own. The 800 narrow fingers of
+    Magic writes each finger as a transistor of its own. The 480 narrow fingers of
     the alpha-leg diode then stall ngspice's time step near each decision, far past
     the bench's CPU budget, so they are simulated as one device, as in the schematic.
     """
