@@ -6,7 +6,7 @@ CORNER ?= slow
 
 .PHONY: all build test unit typ corners testmode sweeps logic layout model datasheet clean
 
-all: build
+all: build layout
 
 build:
 	$(PYTHON) scripts/build_cosim.py
@@ -19,13 +19,13 @@ test: build layout
 unit:
 	$(PYTHON) -m pytest tests
 
-typ: build
+typ: build layout
 	$(PYTHON) scripts/simulate.py loop --corner tt --at temp=27 --out typ
 
-corners: build
+corners: build layout
 	$(PYTHON) scripts/simulate.py loop rectifier startup coldstart testmode setpoint --corner slow,fast --seed $(SEED) --out corners
 
-testmode: build
+testmode: build layout
 	$(PYTHON) scripts/simulate.py testmode --corner $(CORNER) --out testmode
 
 sweeps:

@@ -381,3 +381,30 @@ the intended mend.
 
 The comparator's turn-off delay is negative at most corners, because turn-off
 is started early by design. A row on it therefore needs a lower bound too.
+
+Rectifier drive at 3.0 V peak, first trial
+------------------------------------------
+
+The comparators' drive of the 660 um switches is the largest loss at 3.0 V
+peak (about 526 uW of some 650 uW in the rectifier at fast). A trial of the
+planned repair, kept on the branch rectifier-trial and not in the netlists of
+this revision, stopped the switch gate about 1.6 V below VRECT (three diodes
+and a follower), cut the run switches to 300 um, added a 660 um start switch
+a side driven only by the coil-powered detector, and tied each run well to
+its coil end through a 16 um device gated by the switch gate. At fast, 3.0 V
+peak, 0.5 mA the rectifier's loss at its pins fell to 412 uW with a ratio of
+0.885, and the well forward bias stayed at or below 0.285 V at every corner
+(0.37 V before). It failed elsewhere, so it was not taken:
+
+- Its cold start (coldstart_rect, tt, 1.8 V peak) stalled at VRECT 0.956 V.
+  The start gate is released late, so the start switch conducts backwards
+  after each peak near 1 V.
+- The ratio at slow, 1.8 V peak fell to 0.837 (0.86 budgeted), the turn-off
+  delay at slow, VRECT 1.45 V was 2.92 ns (2 ns budgeted; 5.94 ns in the
+  same bench before the trial), and the comparator's supply current at fast,
+  VRECT 2.9 V was 38.9 uA (35 uA budgeted).
+- The tail fed from VOUT was not built. A DC run of rhigh into a 0.5/1 um HV
+  diode from the corner rail gave 0.12 uA at slow and 0.67 uA at fast, the
+  opposite of the spread the two comparator budgets need.
+- The rectifier grew from 74 to 106 MOS instances.
+

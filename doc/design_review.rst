@@ -152,13 +152,17 @@ findings 16 to 27, and a review of the changed plan findings 28 to 32.
      - Efficiency at 3.0 V peak, fast, 70 C was about 34.6 %, because the
        comparators' 10 MHz drive of the 660 um switches cost 526 uW.
      - Serious
-     - RECTIFIER_FIX
+     - Open. A trial of the switch gate held 1.6 V below VRECT, 300 um run
+       switches and separate start switches cut the rectifier loss at fast,
+       3.0 V peak to 412 uW but stalled the cold start, so it is not in the
+       netlists (design notes).
      - Row efficiency at 3.0 V peak, every corner, 0 and 70 C.
    * - 19
      - The rectifier bench's tank started at 0 A, so a decaying DC current
        overstated its loss by 84 to 212 uW.
      - Minor
-     - RECTIFIER_BENCH_FIX
+     - Open in the project's bench. The trial measured the loss at the
+       rectifier's pins instead.
      - The rectifier bench's loss figure.
    * - 20
      - The set-point tripped from 0.843 V (ff, 70 C) to 1.128 V (ss, 0 C)
@@ -195,7 +199,8 @@ findings 16 to 27, and a review of the changed plan findings 28 to 32.
    * - 24
      - The switch wells dipped 0.37 V below VRECT at each turn-on.
      - Minor
-     - WELL_FIX
+     - Open. Gated well ties in the trial held the forward bias at or below
+       0.285 V.
      - The rectifier bench's well forward-bias figure.
    * - 25
      - make typ stopped, the buck bench lacked a parameter, notes disagreed
@@ -231,7 +236,8 @@ findings 16 to 27, and a review of the changed plan findings 28 to 32.
    * - 29
      - With 300 um run switches alone the cold start takes about 190 us.
      - Serious
-     - START_FIX
+     - Open. The trial's start switch stalled VRECT at 0.956 V, because its
+       gate is released late.
      - Rows cold_start and cold_start_peak.
    * - 30
      - The ZCD's mismatch (about 27 ns at 3 sigma) and an nMOS damping switch
@@ -243,7 +249,7 @@ findings 16 to 27, and a review of the changed plan findings 28 to 32.
    * - 31
      - Comparator tails fed 1:1 from VOUT would draw about 16 uA from VOUT.
      - Minor
-     - TAIL_FIX
+     - Open. No VOUT-referenced tail is built yet.
      - Row control_current.
    * - 32
      - Whole-loop runs passed only with 10 fF a net, not the 3 fF of the

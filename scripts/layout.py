@@ -70,8 +70,10 @@ def merge_fingers(source, target):
 def main():
     environment = dict(os.environ, KLAYOUT_PATH=str(KIT))
 
-    # Draw the core and its picture
+    # Draw the core; 'gds' stops there, since extraction needs a layout that matches
     run(["klayout", "-zz", "-r", "layout/core.py"], env=environment)
+    if sys.argv[1:] == ["gds"]:
+        return
     run(["klayout", "-zz", "-r", "layout/render.py"], env=environment)
 
     # Extract with Magic, then fold the fingers

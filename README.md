@@ -65,7 +65,7 @@ failure met so far with its cause and fix.
 ## Use
 
 You need the tools of the chip machine on PATH (ngspice 45, Verilator,
-Yosys, Icarus Verilog), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
+Yosys, Icarus Verilog, KLayout, Magic), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
 NumPy and pytest, and the sign-off command `signoff`. The project signs off
 with `signoff` alone: its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failure is on the pending list in
@@ -79,12 +79,13 @@ bond pads. The design notes give the reasons and what the settings cost.
 | command | what it does |
 |---|---|
 | `make typ` | the closed loop at the typical corner, with its results table |
-| `make test` | builds the logic, runs the unit tests, then `signoff run` on each configuration |
+| `make test` | builds the logic and the core layout, runs the unit tests, then `signoff run` on each configuration |
 | `make corners SEED=7` | every transistor bench at the slow and fast corners, mismatch seed 7 |
 | `make testmode CORNER=slow` | the test-mode trip at one corner |
 | `make sweeps` | the gm/ID tables in build/sweeps |
 | `make logic` | the logic's self-checking bench and reset test in Icarus |
-| `make layout`, `make model`, `make datasheet` | not built yet; they exit non-zero |
+| `make layout` | the core's GDS, its picture and its extracted netlist |
+| `make model`, `make datasheet` | not built yet; they exit non-zero |
 
 ## Ports
 
@@ -99,6 +100,59 @@ bond pads. The design notes give the reasons and what the settings cost.
 | TEST | digital in | VOUT level | holds both switches open |
 | TRIP | digital out | VOUT level | decision registered at PH1 rise, low while TEST is low |
 
+## Core layout
+
+The core (set-point and latch) is the drawn block. `layout/core.py` places
+the kit's PCells from SG13_dev one at a time and draws every wire as a
+straight track. The pair's 28 units stand in four rows (three M1 units, the
+M2 unit, three M1 units, with a dummy at each end), so the four M2 units share
+the centroid of the M1 units. The alpha-leg diode's 480 fingers lie in four
+blocks of mirrored five-finger rows, two below and two above the pair on the
+same centre line. The 16 rhigh segments of R2, R1 and the xi resistance stand
+side by side, interleaved, with a dummy at each end. The latch sits under the
+resistors' ALPHA and XI ends with its input pair placed as A X X A, and its
+cross-coupled nodes run on matched tracks next to the devices.
+
+| port | layer | function |
+|---|---|---|
+| VOUT | Metal2 label | supply, 1.0 V, and the pMOS well |
+| VSS | Metal2 label | ground and substrate |
+| PH2 | Metal2 label | clock, the latch evaluates while it is low |
+| ABOVE | Metal2 label | decision, high when VOUT is above the set-point |
+
+![Core layout](doc/core.png)
+
+*Core layout, 125 x 292 um, drawn by `layout/core.py` and pictured by
+`layout/render.py` through `make layout`.*
+
+`make layout` writes `build/gds/core.gds`, `doc/core.png` and
+`build/extracted/core.spice`. Magic writes each finger as a transistor of its
+own, so the make target folds parallel fingers of one size into one instance
+with ng, as the schematic has them, and drops dummies shorted on all three
+terminals. `signoff run signoff/core.toml` checks DRC and LVS, holds that
+netlist against the schematic and Magic's capacitance, and runs the setpoint
+bench on it. It also plants two faults: R1 one segment short in netlist and
+drawing alike (caught by core_trip) and pair strips one unit short in the
+drawing (caught by LVS).
+
+| check (`signoff run signoff/core.toml`) | result |
+|---|---|
+| DRC, kit deck | no violation |
+| LVS | 71 devices (parallel fingers merged) and 4 ports match |
+| wiring capacitance, Magic | 2754 fF |
+| planted faults | 2 of 2 caught |
+
+| trip, setpoint bench, no mismatch | schematic 0 / 70 C | extracted 0 / 70 C |
+|---|---|---|
+| tt | 1.006 / 1.016 V | 1.004 / 1.021 V |
+| slow | 1.021 / 1.052 V | 1.029 / 1.055 V |
+| fast | 0.967 / 0.952 V | 0.966 / 0.953 V |
+
+The extracted trips lie within 8 mV of the schematic's. Most of the shift
+comes from the wiring of the latch's cross-coupled nodes (about 15 fF each);
+an earlier drawing with about 59 fF on each moved the trip up by as much as
+82 mV at slow, 70 C.
+
 ## Files
 
 | folder | contents |
@@ -109,5 +163,6 @@ bond pads. The design notes give the reasons and what the settings cost.
 | `scripts/` | builds, bench drivers and make targets |
 | `postcoil/` | measurement code |
 | `tests/` | unit tests, their cases in `tests/cases/`, the logic benches in `tests/logic/` |
-| `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | design review and design notes |
+| `layout/` | the core's layout script and its picture script |
+| `signoff/` | the locked limits, the two configurations (regulator and drawn core) and the pending list |
+| `doc/` | design review, design notes and the core's picture |
