@@ -192,6 +192,10 @@ that netlist. Traps met while drawing:
   matched drop lengths cut the imbalance to 0.2 fF.
 - The rhigh segments' pitch follows their width: 1 um segments at the 0.5 um
   segments' 1.6 um pitch broke pSD.b, EXTB.b, EXTB.c and Sal.b.
+- Two KLayout runs at once (the planted faults are built in parallel) broke
+  each other, because the kit's PCell library writes fixed file names into
+  the temporary folder. The layout fault then went uncaught in a clean clone.
+  Each run of scripts/layout.py now gets a temporary folder of its own.
 
 Closed loop stops with 'timestep too small'
 -------------------------------------------

@@ -3,8 +3,10 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
+import tempfile
 from collections import defaultdict
 from pathlib import Path
 
@@ -68,8 +70,16 @@ def merge_fingers(source, target):
 
 
 def main():
-    environment = dict(os.environ, KLAYOUT_PATH=str(KIT))
+    # Give KLayout a temporary folder of its own: the kit's PCell library writes
+    # fixed file names there, and two runs at once then break each other.
+    scratch = tempfile.mkdtemp(prefix="layout-")
+    try:
+        draw(dict(os.environ, KLAYOUT_PATH=str(KIT), TMPDIR=scratch))
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
 
+
+def draw(environment):
     # Draw the core; 'gds' stops there, since extraction needs a layout that matches
     run(["klayout", "-zz", "-r", "layout/core.py"], env=environment)
     if sys.argv[1:] == ["gds"]:
