@@ -412,3 +412,35 @@ peak, 0.5 mA the rectifier's loss at its pins fell to 412 uW with a ratio of
   opposite of the spread the two comparator budgets need.
 - The rectifier grew from 74 to 106 MOS instances.
 
+Test-mode trip read at the start
+--------------------------------
+
+With the set-point of this revision the test-mode bench read TRIP as high at
+the first two PH1 edges (1 and 2 us, VOUT held at 0.8 V), before the ramp, and
+took 0.797 V as the trip (211 mV from the loop's minimum at tt). Cause: the
+test-mode run starts every node of the core from 0 V, and the alpha-leg
+diode's large source node settles over the first microseconds. The core then
+decides low from 3 us until VOUT reaches 1.015 V. Fix: the bench takes TRIP's
+first rise from low among the PH1 edges of the ramp (from 2 us). On the
+sign-off run's own test-mode waveforms this gives 6.5 mV at tt and 8.7 mV at
+slow.
+
+Sign-off time
+-------------
+
+The sign-off run of the regulator with the extracted core (revision 8e52754,
+eight one-thread runs at a time on eight cores) took 101 minutes of its
+102-minute CI run and 666 CPU-minutes, against the plan's cap of 90 minutes
+and CI's limit of 120. The run list that CI prints gives each run's CPU:
+loop runs 547 to 1064 CPU-s at 1.8 and 2.2 V peak and 834 to 1870 at 3.0 V
+peak (1020 budgeted), start-ups 2542 to 3140 (1800 budgeted, since each runs
+53 to 66 us while VOUT creeps up to the trip), cold starts 3253 to 4312 for
+110 us (3600 budgeted), test-mode runs 1158 to 1417 (1200), set-point samples
+about 10 CPU-s (15). The simulated time in the list is the sum over every
+ngspice run of a point, the static trip's and the rectifier's included.
+
+The cold starts decide the end of the run, because the sign-off starts them
+only after the first loop runs. None reached the skip decision in 110 us
+(fast crossed 0.84 V at 77.2 us), so the cold-start bench now stops at 90 us.
+That holds the fast figure and cuts about 18 % of each cold start.
+

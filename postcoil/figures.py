@@ -61,3 +61,15 @@ def worst(values, sense):
     if sense == "max":
         return max(values, key=lambda item: item[1])
     raise ValueError(f"sense must be min or max, not {sense!r}")
+
+
+def first_rise(flags):
+    """Index of the first True that follows a False, or None.
+
+    A decision that is already high at the first samples comes from a circuit
+    still settling from its start, not from a crossing.
+    """
+    for index in range(1, len(flags)):
+        if flags[index] and not flags[index - 1]:
+            return index
+    return None

@@ -19,10 +19,6 @@ BUDGET = {
     "logic": 10 * 60,
 }
 
-# The specification's aim for all of CI, and the plan's cap on 8 cores
-AIM_MIN = 30
-CAP_MIN = 90
-
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)")
 SIMULATED = re.compile(r"^run: simulated ([0-9.eE+-]+) us")
 
@@ -110,8 +106,6 @@ def main():
     print(f"runlist: over budget: {', '.join(over) if over else 'none'}")
     if unreported:
         print(f"runlist: no run report (event-driven, or ended early) from: {', '.join(unreported)}")
-    print(f"runlist: the specification's aim of {AIM_MIN} min for CI is {'met' if wall <= AIM_MIN * 60 else 'unmet'}")
-    print(f"runlist: the plan's cap of {CAP_MIN} min on 8 cores is {'met' if wall <= CAP_MIN * 60 else 'unmet'}")
 
 
 if __name__ == "__main__":

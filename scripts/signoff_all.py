@@ -9,12 +9,17 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# The specification's aim for all of CI, and the plan's cap on 8 cores
+AIM_MIN = 30
+CAP_MIN = 90
+
 
 def main():
     configs = sorted(path for path in (ROOT / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml"))
     if not configs:
         sys.exit("signoff: no configuration in signoff/")
     failed = []
+    begin = time.monotonic()
     for config in configs:
         relative = config.relative_to(ROOT)
         print(f"signoff: run {relative}", flush=True)
@@ -30,6 +35,12 @@ def main():
                                  str(ROOT / "build/signoff" / config.stem), f"{wall:.0f}"], cwd=ROOT)
         if listed.returncode != 0:
             failed.append(f"{relative} (run list)")
+
+    # Print the whole sign-off against the aim and the cap
+    total = time.monotonic() - begin
+    print(f"signoff: all configurations took {total / 60:.0f} min wall time on {os.cpu_count()} cores; "
+          f"the specification's aim of {AIM_MIN} min is {'met' if total <= AIM_MIN * 60 else 'unmet'}, "
+          f"the plan's cap of {CAP_MIN} min on 8 cores is {'met' if total <= CAP_MIN * 60 else 'unmet'}", flush=True)
     if failed:
         sys.exit(f"signoff: failed: {', '.join(failed)}")
 

@@ -17,7 +17,7 @@ STEP = 1e-6
 # Deck, first look, end and figure names of each bench
 BENCHES = {
     "startup": ("benches/startup.sp", 15e-6, 60e-6, "startup_us", "vrect_unloaded_v"),
-    "cold": ("benches/coldstart.sp", 40e-6, 110e-6, "cold_start_us", None),
+    "cold": ("benches/coldstart.sp", 40e-6, 90e-6, "cold_start_us", None),
 }
 
 

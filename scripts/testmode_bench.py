@@ -13,6 +13,9 @@ from postcoil.waves import read_wrdata  # noqa: E402
 
 import loop_bench  # noqa: E402
 
+# The tester holds VOUT at 0.8 V until the ramp starts
+RAMP_START = 2e-6
+
 
 def main():
     folder = Path(bench.environment("SIGNOFF_DIR"))
@@ -30,11 +33,15 @@ def main():
     bench.run(text, folder, "testmode")
     ramp = read_wrdata(folder / "testmode.txt", ["vout", "trip", "ph1", "lx"])
     vdd = bench.condition("vdd")
-    edges = figures.crossings(ramp["time"], ramp["ph1"], vdd / 2, "rise")
-    high = [t for t in edges if np.interp(t + 50e-9, ramp["time"], ramp["trip"]) > 0.5 * np.interp(t, ramp["time"], ramp["vout"])]
-    if not high:
-        sys.exit("testmode: TRIP never rose during the ramp")
-    trip = float(np.interp(high[0], ramp["time"], ramp["vout"]))
+    edges = [t for t in figures.crossings(ramp["time"], ramp["ph1"], vdd / 2, "rise") if t >= RAMP_START]
+    high = [bool(np.interp(t + 50e-9, ramp["time"], ramp["trip"]) > 0.5 * np.interp(t, ramp["time"], ramp["vout"]))
+            for t in edges]
+
+    # Take TRIP's first rise from low in the ramp; the core settles from its start in the first cycles
+    rise = figures.first_rise(high)
+    if rise is None:
+        sys.exit("testmode: TRIP never rose from low during the ramp")
+    trip = float(np.interp(edges[rise], ramp["time"], ramp["vout"]))
     switching = float(np.max(np.abs(ramp["lx"] - np.median(ramp["lx"]))))
     print(f"test_trip_v = {trip:.6g}")
     print(f"loop_minimum_v = {loop_minimum:.6g}")

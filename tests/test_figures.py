@@ -85,3 +85,13 @@ def test_worst_pick_empty_and_bad_sense():
         figures.worst([], "min")
     with pytest.raises(ValueError):
         figures.worst([("tt", 1.0)], "largest")
+
+
+def test_first_rise_skips_a_high_start():
+    assert figures.first_rise([False, True, True, False, False, True, True]) == 1
+    assert figures.first_rise([True, True, False, False, True]) == 4
+
+
+def test_first_rise_absent():
+    assert figures.first_rise([True, True, True]) is None
+    assert figures.first_rise([False, False]) is None

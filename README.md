@@ -23,44 +23,49 @@ where the two cross.
 
 ## Results
 
-Every block is simulated as a schematic (no block is drawn yet) with a 10 fF
-floor on every net for wire loads. The figures below come from one sign-off
-run of these circuits and benches in a fresh clone (`.ci/run`), at the corners tt (27 C),
-slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives), unless a row
-names its own temperatures. Where a cell is empty the run gave no figure, and
+The figures below come from one sign-off run of these circuits and benches in
+a fresh clone (`.ci/run`, revision 8e52754), at the corners tt (27 C), slow
+(ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives), unless a row names
+its own temperatures. The core (set-point and latch) is simulated from its
+extracted layout; every other block is a schematic with a 10 fF floor on
+every net for wire loads. Where a cell is empty the run gave no figure, and
 the reason is in `signoff/pending`.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| mean VOUT, 1.8 V peak, 0.5 mA, 0 / 70 C (vout_low, vout_high) | 0.84 to 1.16 V | 1.010 / 1.003 V | 1.113 / 1.110 V | 0.851 / 0.846 V |
-| mean VOUT, 3.0 V peak, 0.5 mA, 0 / 70 C | 0.84 to 1.16 V | 1.030 / 1.026 V | 1.149 / 1.147 V | 0.876 V / stopped |
-| efficiency, 1.8 V peak, 0 / 70 C | ≥ 40 % | 55.2 / 55.7 % | 47.4 / 49.4 % | 56.7 / 55.5 % |
-| efficiency, 3.0 V peak, 0 / 70 C | ≥ 40 % | 39.0 / 38.8 % | 42.3 / 39.4 % | 34.2 % / stopped |
-| ripple, 3.0 V peak, 0 / 70 C | ≤ 80 mV | 54.0 / 54.2 mV | 46.7 / 44.4 mV | 68.9 mV / stopped |
-| mean VOUT, 2.2 V peak, 1 mA (deliver, deliver_tt) | 0.84 to 1.16 V | 1.011 V | 1.129 V | 0.844 V |
+| mean VOUT, 1.8 V peak, 0.5 mA, 0 / 70 C (vout_low, vout_high) | 0.84 to 1.16 V | 1.010 / 1.019 V | 1.019 / 1.040 V | 0.968 / 0.955 V |
+| mean VOUT, 3.0 V peak, 0.5 mA, 0 / 70 C | 0.84 to 1.16 V | stopped / 1.048 V | stopped / 1.081 V | 0.997 / 0.986 V |
+| efficiency, 1.8 V peak, 0 / 70 C | ≥ 40 % | 54.2 / 56.1 % | 45.8 / 48.2 % | 57.9 / 56.7 % |
+| efficiency, 3.0 V peak, 0 / 70 C | ≥ 40 % | stopped / 39.1 % | stopped / 37.7 % | 36.8 / 36.7 % |
+| ripple, 3.0 V peak, 0 / 70 C | ≤ 80 mV | stopped / 61.7 mV | stopped / 62.8 mV | 65.7 / 68.7 mV |
+| mean VOUT, 2.2 V peak, 1 mA (deliver, deliver_tt) | 0.84 to 1.16 V | 1.021 V | 1.025 V | 0.959 V |
 | rect_ratio, VRECT over peak at 2.0 V, 0.5 mA | ≥ 0.80 | 0.878 | 0.853 | 0.889 |
 | start-up to 0.84 V, 1.8 V peak, 2 kohm | ≤ 150 us | 22.1 us | 27.1 us | 21.2 us |
-| start-up peak | ≤ 1.25 V | 1.018 V | 0.910 V | 0.854 V |
+| start-up peak | ≤ 1.25 V | 1.023 V | 0.910 V | 0.961 V |
 | cold start to 0.84 V, from 0 V | ≤ 150 us | not reached in 110 us | not reached in 110 us | 77.2 us |
-| cold-start peak | ≤ 1.25 V | | | 0.850 V |
-| test-mode trip against the loop's minimum | ≤ 30 mV | 12.1 mV | 9.8 mV | stopped |
-| control current from VOUT | ≤ 2 uA | 1.49 uA | | |
-| trip sigma, 30 samples, 0 / 70 C (stretch) | ≤ 53.3 mV | 34.5 / 32.1 mV | | |
-| gate stress at 3.0 V peak, 0 / 70 C (project row) | ≤ 3.3 V | 3.00 / 3.12 V | 3.05 / 3.14 V | 3.00 V / stopped |
-| LS without HS at 3.0 V peak (project row) | 0 | 0 / 0 | 0 / 0 | 0 / stopped |
+| cold-start peak | ≤ 1.25 V | | | 0.946 V |
+| test-mode trip against the loop's minimum | ≤ 30 mV | 6.5 mV | 8.7 mV | 7.8 mV |
+| control current from VOUT | ≤ 2 uA | 1.37 uA | | |
+| trip sigma, 0 / 70 C (stretch) | ≤ 53.3 mV | 12.6 / 12.0 mV | | |
+| gate stress at 3.0 V peak, 0 / 70 C (project row) | ≤ 3.3 V | stopped / 3.11 V | stopped / 3.22 V | 3.00 / 3.07 V |
+| LS without HS at 3.0 V peak (project row) | 0 | stopped / 0 | stopped / 0 | 0 / 0 |
 | logic bench, reset test | 0 | 0, 0 | | |
 
 Each loop figure is taken over at least two whole pulse periods from the loop
-bench, each start-up and cold-start figure from its own bench, all on
-schematics. "Stopped" marks a run that ended with 'timestep too small' before
-its figure. The drift at typical (1.8 V peak, 0 to 70 C) is 6.7 mV.
+bench, each start-up and cold-start figure from its own bench. "Stopped" marks
+a run that ended with 'timestep too small' before its figure. The drift at
+typical (1.8 V peak, 0 to 70 C) is 9.4 mV. The test-mode figures come from
+that run's waveforms measured by the present bench, which takes TRIP's first
+rise during the ramp; the run itself read 150 to 222 mV, because its bench
+took TRIP while the core still settled from its start. The trip sigma comes
+from 29 samples at 0 C and 30 at 70 C; one sample at 0 C stopped with
+'timestep too small', so the sign-off left the row without a figure.
 
-The closed loop regulates at typical at 1.8, 2.2 and 3.0 V peak. Its open
-problems are the set-point's corner spread (the trip moves from 0.84 V at fast
-to 1.13 V at slow), delivery at slow and 1.8 V peak (every cycle delivers and
-VOUT still falls), efficiency at 3.0 V peak, the cold start, and runs at fast,
-3.0 V peak that stop with 'timestep too small'. The design notes record each
-failure met so far with its cause and fix.
+The closed loop regulates inside the window at every corner where its run
+reaches its end. Its open problems are efficiency at 3.0 V peak, the cold
+start at tt and slow, loop runs at 3.0 V peak, 0 C that stop with 'timestep
+too small', and CI's time. The design notes record each failure met so far
+with its cause and fix.
 
 ## Use
 
