@@ -318,7 +318,7 @@ the start-up rows. The cause inside ngspice was not found. Both benches are now
 command benches like the loop: ngspice runs in pipe mode, the bench script
 resumes it one microsecond at a time, and it stops 5 us after the first skip
 decision that follows VOUT's crossing of 0.84 V, or at the bench's end
-(60 us, 110 us for the cold start).
+(60 us, 90 us for the cold start).
 
 High-side gate stress at 3.0 V peak
 -----------------------------------
