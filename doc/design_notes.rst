@@ -127,8 +127,9 @@ how far below threshold the diode runs, and with it the drift over temperature.
 The set-point has 32 MOS instances (73 before) and draws 0.71 uA at typical,
 27 C (0.59 to 0.85 uA over the corner points).
 
-Static trips (setpoint bench with the latch, no mismatch; ss and ff each with
-wcs and bcs rhigh):
+Static trips of the schematic (setpoint bench with the latch, no mismatch,
+one run a point: ``signoff sim``, or ngspice on the signoff deck with the
+rhigh corner swapped for ss with bcs and ff with wcs):
 
 .. list-table::
    :header-rows: 1
@@ -159,7 +160,7 @@ wcs and bcs rhigh):
      - 0.952 V
 
 The eleven points lie between 0.946 and 1.052 V. The rhigh sheet corner now
-dominates: wcs against bcs moves the trip by 60 to 75 mV. The trip sigma over
+dominates: wcs against bcs moves the trip by 60 to 75 mV. The schematic's trip sigma over
 30 samples at typical is 13.4 mV at 0 C and 14.0 mV at 70 C. About 11 mV of it
 is the latch's own offset (1.05 mV at its input over a slope of 0.096 V/V),
 6.3 mV the pair and 4.1 mV the resistors. A 52-instance variant (1/4 um units,

@@ -140,14 +140,14 @@ bench on it. It also plants two faults: R1 one segment short in netlist and
 drawing alike (caught by core_trip) and pair strips one unit short in the
 drawing (caught by LVS).
 
-| check (`signoff run signoff/core.toml`) | result |
+| check (`signoff run signoff/core.toml`, CI run of revision 8e52754) | result |
 |---|---|
 | DRC, kit deck | no violation |
 | LVS | 71 devices (parallel fingers merged) and 4 ports match |
 | wiring capacitance, Magic | 2754 fF |
 | planted faults | 2 of 2 caught |
 
-| trip, setpoint bench, no mismatch | schematic 0 / 70 C | extracted 0 / 70 C |
+| trip, setpoint bench, no mismatch (`signoff sim` runs of the schematic, CI run for the extraction) | schematic 0 / 70 C | extracted 0 / 70 C |
 |---|---|---|
 | tt | 1.006 / 1.016 V | 1.004 / 1.021 V |
 | slow | 1.021 / 1.052 V | 1.029 / 1.055 V |
