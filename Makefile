@@ -3,8 +3,9 @@
 PYTHON ?= python3
 SEED ?= 7
 CORNER ?= slow
+BENCHES ?=
 
-.PHONY: all build test unit typ corners testmode sweeps logic layout model datasheet clean
+.PHONY: all build test unit typ corners crossings testmode sweeps logic layout model datasheet clean
 
 all: build layout
 
@@ -24,6 +25,9 @@ typ: build layout
 
 corners: build layout
 	$(PYTHON) scripts/simulate.py loop rectifier startup coldstart testmode setpoint --corner slow,fast --seed $(SEED) --out corners
+
+crossings: build layout
+	$(PYTHON) scripts/crossings.py $(BENCHES)
 
 testmode: build layout
 	$(PYTHON) scripts/simulate.py testmode --corner $(CORNER) --out testmode

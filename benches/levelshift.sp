@@ -1,12 +1,15 @@
 level shifter into the cycle gate
-* The input high level sits 40 mV below the rail: 0.80 V at the slow corner.
+* The input high level sits 40 mV below the lower of the phase level and the VOUT rail:
+* 0.80 V at the slow corner.
 
 * supplies, the shifter on its own source
-VLS VRS 0 {vrect}
-VGATE VRG 0 {vrect}
+* Ramp both from 0 V and start the input once the local rail is up. An operating
+* point at the full rail ends in a NaN on the local rail (PSP103 has no Newton limiting).
+VLS VRS 0 PWL(0 0 50n {vrect})
+VGATE VRG 0 PWL(0 0 50n {vrect})
 
 * input from the core domain through 100 ohm
-VIN INS 0 PULSE(0 {vrail-0.04} 100n 2n 2n 400n 1u)
+VIN INS 0 PULSE(0 {min(vdd, vrail)-0.04} 8.1u 2n 2n 400n 1u)
 RIN INS IN 100
 
 XLS IN P1 P1B VRS 0 levelshift
@@ -22,11 +25,11 @@ XGATE P1 P2 S SB HSG Z HSIN LSEN ZEN VRG 0 gate
 .control
 set num_threads=1
 save v(IN) v(P1) i(VLS)
-tran 0.02n 1u
+tran 0.02n 9u 7.9u 0.5n uic
 
 * delays from input to shifted output, both edges
-meas tran vhalf_in max v(IN) from=300n to=400n
-meas tran vhalf_out max v(P1) from=300n to=400n
+meas tran vhalf_in max v(IN) from=8.3u to=8.4u
+meas tran vhalf_out max v(P1) from=8.3u to=8.4u
 let in_mid = vhalf_in/2
 let out_mid = vhalf_out/2
 meas tran trise trig v(IN) val=$&in_mid rise=1 targ v(P1) val=$&out_mid rise=1
@@ -36,8 +39,8 @@ let delay_fall_ns = tfall*1e9
 let delay_ns = (delay_rise_ns + delay_fall_ns + abs(delay_rise_ns - delay_fall_ns))/2
 
 * static current in both states, after the edges have settled
-meas tran ihigh avg i(VLS) from=400n to=500n
-meas tran ilow avg i(VLS) from=800n to=1000n
+meas tran ihigh avg i(VLS) from=8.4u to=8.5u
+meas tran ilow avg i(VLS) from=8.8u to=9u
 let static_high = -ihigh*1e6
 let static_low = -ilow*1e6
 let static_ua = (static_high + static_low + abs(static_high - static_low))/2

@@ -445,3 +445,265 @@ only after the first loop runs. None reached the skip decision in 110 us
 (fast crossed 0.84 V at 77.2 us), so the cold-start bench now stops at 90 us.
 That holds the fast figure and cuts about 18 % of each cold start.
 
+
+Crossed corners
+---------------
+
+The locked corners move every device the same way. The crossings pair the
+process ends with the lowest supply and with the opposite passive corner, so
+you can see where a block depends on a ratio of a MOS to a resistor or a
+capacitor. ``make crossings`` runs each block bench once at each crossing
+through its own configuration, ``crossings/crossings.toml``, which holds
+these corners, the same cells and spice options as the sign-off and no rows.
+``make crossings BENCHES="cgcomp rectifier"`` reruns some benches and prints
+both tables again, which ``build/crossings/tables.md`` also keeps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - Passives
+     - Temperature
+     - vdd, vrail
+     - Coil peak, VRECT
+   * - slow_low
+     - ss
+     - wcs
+     - 0 C
+     - 1.08 V, 0.84 V
+     - 1.8 V, 1.45 V
+   * - fast_low
+     - ff
+     - bcs
+     - 70 C
+     - 1.08 V, 0.84 V
+     - 1.8 V, 1.55 V
+   * - ss_bcs_0, ss_bcs_70
+     - ss
+     - bcs
+     - 0 C, 70 C
+     - 1.2 V, 1.0 V
+     - 2.0 V, 1.75 V
+   * - ff_wcs_0, ff_wcs_70
+     - ff
+     - wcs
+     - 0 C, 70 C
+     - 1.2 V, 1.0 V
+     - 2.0 V, 1.75 V
+
+The rectifier bench takes the coil peak, the other VRECT-domain benches take
+VRECT. The core is the extracted netlist. Each corner is a ``signoff sim``
+call of its own, because most of these decks have no supply at the phase
+level and signoff refuses such a deck across corners whose vdd differs. The figures below come from one run of ``scripts/crossings.py`` on
+revision 5d68cf4 with the benches of this entry, two one-thread runs at a
+time, and the driver rows from a rerun of that deck alone. The crossings
+took 22.2 CPU-minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (budget)
+     - slow_low
+     - fast_low
+     - ss_bcs_0
+     - ss_bcs_70
+     - ff_wcs_0
+     - ff_wcs_70
+   * - level shifter delay, rise / fall (ns)
+     - 3.36 / 12.19
+     - 2.83 / 9.12
+     - 2.38 / 7.95
+     - 2.58 / 9.43
+     - 1.84 / 5.99
+     - 2.24 / 7.51
+   * - level shifter static current (≤ 1 uA)
+     - 0.021 uA
+     - 0.100 uA
+     - 0.067 uA
+     - 0.086 uA
+     - 0.154 uA
+     - 0.144 uA
+   * - cgcomp turn-off delay (≤ 2 ns)
+     - 5.94 ns
+     - 2.26 ns
+     - 2.37 ns
+     - 2.32 ns
+     - 2.32 ns
+     - 2.87 ns
+   * - cgcomp supply current
+     - 28.9 uA
+     - 39.6 uA
+     - 40.2 uA
+     - 41.7 uA
+     - 43.9 uA
+     - 45.1 uA
+   * - rectifier dc_ratio (≥ 0.86)
+     - 0.803
+     - 0.869
+     - 0.875
+     - 0.866
+     - 0.883
+     - 0.870
+   * - driver edge, slowest of four, 10 to 90 % (≤ 5 ns)
+     - 4.10 ns
+     - 3.50 ns
+     - 2.78 ns
+     - 3.41 ns
+     - 2.34 ns
+     - 2.89 ns
+   * - buck hv_stress_v (≤ 3.3 V)
+     - 2.16 V
+     - 2.18 V
+     - 2.50 V
+     - 2.47 V
+     - 2.19 V
+     - 2.29 V
+   * - buck ls_without_hs (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - buck delivering cycles (2 of 2)
+     - 1
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - control current (≤ 2 uA)
+     - 0.89 uA
+     - 1.22 uA
+     - 1.36 uA
+     - 1.33 uA
+     - 1.52 uA
+     - 1.54 uA
+   * - core trip (0.90 to 1.10 V)
+     - 1.029 V
+     - 0.953 V
+     - 0.990 V
+     - 1.020 V
+     - 1.025 V
+     - 1.030 V
+   * - core current (≤ 1.1 uA)
+     - 1.28 uA
+     - 1.51 uA
+     - 1.28 uA
+     - 1.31 uA
+     - 1.56 uA
+     - 1.61 uA
+
+The driver deck (``benches/driver.sp``) is new. It drives both drivers into
+the power switches with LX on the board inductor and VOUT held at the rail,
+HS on for 100 ns and then LS for 35 ns, and takes the slowest of the four
+gate edges, so the Miller plateau is included.
+
+The core's trip stays inside its window at every crossing, the level
+shifters and the drivers meet their budgets at each of them, and LS never
+switched in a skipped cycle. These misses stand:
+
+- The comparator turns its switch off late at every crossing, and 5.94 ns
+  late at slow_low, which is the budget's own point (slow, 0 C, VRECT 1.45 V).
+  Its supply current is already 40 to 45 uA at VRECT 1.75 V, above the 35 uA
+  that its budget allows at fast, 3.0 V peak (a point not run here).
+- The rectifier reaches only 0.803 of the peak at slow_low (1.8 V peak). The
+  specification's 0.80 holds at 2.0 V peak, the plan's 0.86 does not.
+- The core draws 1.28 to 1.61 uA at its trip, over the 1.1 uA that the
+  set-point and latch budgets add up to. The control bench holds VOUT at the
+  corner rail, below the trip, so its figure is lower.
+- At slow_low the buck delivers in only one of its two cycles. The buck bench
+  steps VRECT to 1.45 V at 50 ns, and the level shifters' local rails are
+  still at about 0.5 V at the first delivering cycle (2 us). Until then each
+  shifter reads its input as high, so the hold latch takes the cycle as
+  skipped. This is the start-up failure below, not a steady-state one.
+
+The extracted core follows the rhigh sheet corner only about half as far as
+the schematic. At ss, 0 C the trip moved from 0.989 V (bcs rhigh) to 1.029 V
+(wcs rhigh) on the extracted core, against 0.945 V to 1.021 V on the schematic
+(``signoff sim crossings/crossings.toml setpoint --corner ss_bcs_0
+--schematic``), and at ss_bcs_70 the extracted trip is 59 mV above the
+schematic's 0.961 V. The extracted core also draws 0.2 to 0.3 uA more at
+every corner point measured. At slow and fast the two agree within 8 mV, as
+the sign-off run found. The cause is not yet known.
+
+Start-up of the self-biased blocks
+----------------------------------
+
+Four short decks start each self-biased block from zero at the slow and fast
+corners of ``crossings/crossings.toml`` (VRECT 1.45 V and 2.9 V, VOUT rail
+0.84 V and 1.16 V). Each prints its figures and a line starting with
+'failure:' when a block does not start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - What it does
+   * - benches/start_levelshift.sp
+     - ramps VRECT from 0 V over 40 us under three shifters, their inputs low, at the SKIP level less 40 mV and at the phase level
+   * - benches/start_cgcomp.sp
+     - ramps VRECT from 0 V over 20 us with COIL held at VRECT, then swings COIL for three periods
+   * - benches/start_zcd.sp
+     - raises EN at 2 us with VRECT up, turns LS on at 3 us and moves LX through zero
+   * - benches/start_latch.sp
+     - ramps VOUT from 0 V (100 mV/us to 0.8 V, then 10 mV/us to 1.2 V) with PH2 running, and reads every decision
+
+The figures below come from a second run of ``scripts/crossings.py`` on
+revision 5d68cf4, on the four start decks alone (2.9 CPU-minutes), and the
+setpoint bench's trips from the crossing run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block, figure
+     - slow
+     - fast
+   * - level shifter, input low: VRECT from which it reads low
+     - 1.176 V
+     - 1.087 V
+   * - level shifter, input high: VRECT from which it reads high
+     - 0.670 V
+     - 0.365 V
+   * - level shifter, local rail at the end
+     - 1.010 V
+     - 0.988 V
+   * - level shifter, static current each
+     - 0.013 uA
+     - 0.522 uA
+   * - cgcomp, tail reached (the cgcomp bench's operating point)
+     - 9.19 uA (9.19 uA)
+     - 22.9 uA
+   * - cgcomp, switch on time a coil period, first three periods
+     - 9.2 ns
+     - 12.0 ns
+   * - ZCD, current with EN high
+     - 15.3 uA
+     - 77.3 uA
+   * - ZCD, EN to 90 % of that current
+     - 5.6 ns
+     - 3.1 ns
+   * - ZCD, LX at release
+     - 4.8 mV
+     - 1.3 mV
+   * - latch, VOUT from which every decision resolves
+     - 0.49 V
+     - 0.29 V
+   * - latch, VOUT at the first high decision (setpoint bench trip)
+     - 1.030 V (1.029 V)
+     - 0.949 V (0.953 V)
+
+Every block starts, and ABOVE stays low on the whole ramp below the trip. The
+level shifter reads a low input as high until VRECT reaches about 1.18 V at
+slow and 1.09 V at fast. Its local rail stands on a diode stack fed by tens
+of nA, and while the cascode gates are below threshold the cross-coupled
+loads settle with the output high. In the regulator the SKIP shifter then
+asks for a skip, so the buck cannot deliver until VRECT is past that level,
+and the same lapse cost the buck bench its first delivering cycle at
+slow_low. A faster
+rail needs more current in the stack, which the 1 uA static budget limits at
+2.9 V, so the shifter was not changed. A first version of the latch deck
+ramped VOUT at 50 mV/us, and the first high decision at fast came at
+0.897 V, about 55 mV early. Under a VOUT that rises that fast the core can
+skip before the trip.

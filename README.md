@@ -86,6 +86,7 @@ bond pads. The design notes give the reasons and what the settings cost.
 | `make typ` | the closed loop at the typical corner, with its results table |
 | `make test` | builds the logic and the core layout, runs the unit tests, then `signoff run` on each configuration |
 | `make corners SEED=7` | every transistor bench at the slow and fast corners, mismatch seed 7 |
+| `make crossings` | each block bench at the crossed corners and each self-biased block's start-up, with both tables (`BENCHES="cgcomp buck"` reruns some) |
 | `make testmode CORNER=slow` | the test-mode trip at one corner |
 | `make sweeps` | the gm/ID tables in build/sweeps |
 | `make logic` | the logic's self-checking bench and reset test in Icarus |
@@ -170,4 +171,5 @@ an earlier drawing with about 59 fF on each moved the trip up by as much as
 | `tests/` | unit tests, their cases in `tests/cases/`, the logic benches in `tests/logic/` |
 | `layout/` | the core's layout script and its picture script |
 | `signoff/` | the locked limits, the two configurations (regulator and drawn core) and the pending list |
+| `crossings/` | the configuration of the crossed corners and start-up corners, outside the sign-off |
 | `doc/` | design review, design notes and the core's picture |
