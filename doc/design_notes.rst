@@ -127,9 +127,10 @@ how far below threshold the diode runs, and with it the drift over temperature.
 The set-point has 32 MOS instances (73 before) and draws 0.71 uA at typical,
 27 C (0.59 to 0.85 uA over the corner points).
 
-Static trips of the schematic (setpoint bench with the latch, no mismatch,
-one run a point: ``signoff sim``, or ngspice on the signoff deck with the
-rhigh corner swapped for ss with bcs and ff with wcs):
+Static trips (setpoint bench with the latch, no mismatch, one run a point,
+schematic / extracted core: ``signoff sim signoff/core.toml setpoint``
+with and without ``--schematic`` on revision 2493b27, and the same decks with
+the rhigh corner swapped for ss with bcs and ff with wcs):
 
 .. list-table::
    :header-rows: 1
@@ -139,38 +140,46 @@ rhigh corner swapped for ss with bcs and ff with wcs):
      - 27 C
      - 70 C
    * - tt
-     - 1.006 V
-     - 1.011 V
-     - 1.016 V
+     - 1.005 / 1.007 V
+     - 1.013 / 1.013 V
+     - 1.015 / 1.017 V
    * - ss, wcs rhigh
-     - 1.021 V
+     - 1.028 / 1.028 V
      -
-     - 1.052 V
+     - 1.052 / 1.054 V
    * - ss, bcs rhigh
-     - 0.946 V
+     - 0.948 / 0.948 V
      -
-     - 0.962 V
+     - 0.952 / 0.952 V
    * - ff, wcs rhigh
-     - 1.033 V
+     - 1.032 / 1.032 V
      -
-     - 1.030 V
+     - 1.030 / 1.030 V
    * - ff, bcs rhigh
-     - 0.967 V
+     - 0.966 / 0.968 V
      -
-     - 0.952 V
+     - 0.952 / 0.952 V
 
-The eleven points lie between 0.946 and 1.052 V. The rhigh sheet corner now
-dominates: wcs against bcs moves the trip by 60 to 75 mV. The schematic's trip sigma over
-30 samples at typical is 13.4 mV at 0 C and 14.0 mV at 70 C. About 11 mV of it
+The eleven points lie between 0.948 and 1.054 V. The rhigh sheet corner now
+dominates: wcs against bcs moves the trip by 66 to 100 mV. The trip sigma over 30 samples at typical
+(``signoff sim signoff/postcoilregulator.toml setpoint --samples 30``, with
+and without ``--schematic``, revision 2493b27) is 11.8 mV at 0 C and 12.5 mV
+at 70 C on the schematic, 13.5 mV and 13.9 mV on the extracted core, every sample
+of the four runs complete, about 13.6 CPU-s a sample. About 11 mV of it
 is the latch's own offset (1.05 mV at its input over a slope of 0.096 V/V),
-6.3 mV the pair and 4.1 mV the resistors. A 52-instance variant (1/4 um units,
+6.3 mV the pair and 4.1 mV the resistors (split taken with the 10 ns bench). A 52-instance variant (1/4 um units,
 4 x 92 fingers of 0.3/8 um) reached 11.4 and 12.0 mV, but its bench at ss,
-0 C stopped with 'timestep too small', so it was not taken. A sample costs
-about 9 CPU-s.
+0 C stopped with 'timestep too small', so it was not taken.
 
-The setpoint bench caps its step at 10 ns. At the default 20 ns one mismatch
-sample stopped with 'timestep too small' within a fraction of a millivolt of
-the trip, and a sample that stops leaves the sigma row without a figure.
+The setpoint bench bisects on the second decision of a two-cycle run, eight
+halvings of 0.75 to 1.25 V, and caps its step at 2 ns. At a 10 ns cap gear
+integration damps the latch's regeneration: on one mismatch sample the trip
+came out 1.017 V against 1.007 V with a 1 ns cap (1.006 V at 2 ns, 1.005 V at
+5 ns), other samples moved by up to 9 mV, and one sample in 30 stopped with
+'timestep too small' near the trip, which left the sigma row without a
+figure. The first decision now comes 100 ns into the run, since nothing moves
+before it, which cut the time points by about 40 %. Figures above from
+before this change were read with the 10 ns cap.
 
 Drawn core
 ----------
@@ -581,19 +590,19 @@ took 22.2 CPU-minutes.
      - 1.52 uA
      - 1.54 uA
    * - core trip (0.90 to 1.10 V)
-     - 1.029 V
-     - 0.953 V
-     - 0.990 V
-     - 1.020 V
-     - 1.025 V
+     - 1.028 V
+     - 0.952 V
+     - 0.948 V
+     - 0.952 V
+     - 1.032 V
      - 1.030 V
    * - core current (≤ 1.1 uA)
-     - 1.28 uA
-     - 1.51 uA
-     - 1.28 uA
-     - 1.31 uA
-     - 1.56 uA
-     - 1.61 uA
+     - 1.30 uA
+     - 1.52 uA
+     - 1.21 uA
+     - 1.21 uA
+     - 1.60 uA
+     - 1.62 uA
 
 The driver deck (``benches/driver.sp``) is new. It drives both drivers into
 the power switches with LX on the board inductor and VOUT held at the rail,
@@ -610,7 +619,7 @@ switched in a skipped cycle. These misses stand:
   that its budget allows at fast, 3.0 V peak (a point not run here).
 - The rectifier reaches only 0.803 of the peak at slow_low (1.8 V peak). The
   specification's 0.80 holds at 2.0 V peak, the plan's 0.86 does not.
-- The core draws 1.28 to 1.61 uA at its trip, over the 1.1 uA that the
+- The core draws 1.21 to 1.62 uA at its trip, over the 1.1 uA that the
   set-point and latch budgets add up to. The control bench holds VOUT at the
   corner rail, below the trip, so its figure is lower.
 - At slow_low the buck delivers in only one of its two cycles. The buck bench
@@ -619,14 +628,18 @@ switched in a skipped cycle. These misses stand:
   shifter reads its input as high, so the hold latch takes the cycle as
   skipped. This is the start-up failure below, not a steady-state one.
 
-The extracted core follows the rhigh sheet corner only about half as far as
-the schematic. At ss, 0 C the trip moved from 0.989 V (bcs rhigh) to 1.029 V
-(wcs rhigh) on the extracted core, against 0.945 V to 1.021 V on the schematic
-(``signoff sim crossings/crossings.toml setpoint --corner ss_bcs_0
---schematic``), and at ss_bcs_70 the extracted trip is 59 mV above the
-schematic's 0.961 V. The extracted core also draws 0.2 to 0.3 uA more at
-every corner point measured. At slow and fast the two agree within 8 mV, as
-the sign-off run found. The cause is not yet known.
+The core rows come from a rerun of the setpoint bench alone
+(``scripts/crossings.py setpoint``, revision 6157569) after the fix below.
+In the first crossing run the extracted core seemed to follow the rhigh sheet
+corner only half as far as the schematic (0.990 V against 0.945 V at
+ss_bcs_0). Cause: the setpoint bench read the decision 60 ns after PH2 fell,
+and near the trip at ss, 0 C the extracted latch, with its wiring, needs
+66 ns (VOUT 0.97 V, 18 mV above the trip), against 53 ns for the schematic.
+The DC crossing of alpha and xi is the same in both (0.952 V). Fix: the bench
+reads the decision 90 ns after PH2 falls, where SKIP still has 20 ns to reach
+the hold latch. Schematic and extracted trips then agree within 2 mV at every
+point. The extracted core draws 0.2 to 0.3 uA more than the schematic, which
+is the latch's wiring charged once a cycle (about 200 fF at 1 V and 1 MHz).
 
 Start-up of the self-biased blocks
 ----------------------------------
