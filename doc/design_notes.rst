@@ -303,6 +303,41 @@ and VOUT starts where the load brings it down to the static trip at that
 moment (the trip plus 20 mV at 0.5 mA). This cut the 3.0 V peak run at tt
 from 32 to about 26 us of simulated time.
 
+The project rows loop_settled and loop_settled_full_load ask for less than
+2 % of the load into either capacitor over the window. Three starts were
+tried:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start
+     - Run
+     - VRECT capacitor
+     - VOUT capacitor
+   * - VRECT guessed at 1.746 V, 22 us run
+     - tt, 2.2 V peak, 1 mA, schematic core, first cut
+     - +127 %
+     - not measured
+   * - VRECT from a rectifier run at the buck's estimated input current, VOUT
+       at the static trip, two pulse periods
+     - sign-off run of revision 8e52754, every loop point
+     - 6 to 30 %
+     - 6 to 30 %
+   * - as above, then a second run from the VRECT at which the rectifier
+       carries the first run's measured buck current
+     - tt, 0 C, 1.8 V peak, extracted core, revision 6157569, outside CI
+     - -2.2 % (-24.1 % in its first run)
+     - +20.4 % (+25.9 %)
+
+The second run brings VRECT close to settled, at twice the CPU (1.3 CPU-min
+a point against 0.6). VOUT cannot settle in such a window, because a burst
+starts at the first decision below the trip, and VOUT at that decision varies
+by up to one cycle of load, 0.5 mA x 1 us on 100 nF, or 5 mV. Over a window of
+two 2.5 us periods that reads as up to 20 % of the load. A 2 % reading would
+need a window of about 50 us at 1.8 V peak, over the loop bench's budget, so
+both rows stay unmet. The mean VOUT moved by 0.9 mV and the efficiency by 1.9
+points between the two runs above.
+
 In the sign-off run (eight one-thread runs at a time on eight cores, wall
 time a run) a loop run took 8 to 15 minutes at 1.8 and 2.2 V peak and 18 to
 33 at 3.0 V peak, where a pulse comes only every 8 to 13 us. That is over the
