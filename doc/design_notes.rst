@@ -329,8 +329,8 @@ tried:
      - -2.2 % (-24.1 % in its first run)
      - +20.4 % (+25.9 %)
 
-The second run brings VRECT close to settled, at twice the CPU (1.3 CPU-min
-a point against 0.6). VOUT cannot settle in such a window, because a burst
+The second run brings VRECT close to settled, at twice the CPU (21 CPU-min
+a point against 10). VOUT cannot settle in such a window, because a burst
 starts at the first decision below the trip, and VOUT at that decision varies
 by up to one cycle of load, 0.5 mA x 1 us on 100 nF, or 5 mV. Over a window of
 two 2.5 us periods that reads as up to 20 % of the load. A 2 % reading would
