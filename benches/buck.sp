@@ -26,7 +26,7 @@ rph2 ph2s ph2 100
 vskip skips 0 PWL(0 {vrail} 1.5u {vrail} 1.502u 0 3.5u 0 3.502u {vrail})
 rskip skips skip 100
 
-xbuck ph1 ph2 skip vbuck lx 0 buck
+xbuck ph1 ph2 skip vbuck lx vout 0 buck
 
 * board inductor, output capacitor and load
 lbuck lx lbuck 4.7u
@@ -44,6 +44,7 @@ set num_threads=1
 set numdgt=6
 save v(vrect) v(vbuck) v(lx) v(vout) i(vmeas) i(lbuck) v(xbuck.hsg) v(xbuck.lsg)
 + v(xbuck.xgate.hson) v(xbuck.xgate.g2) v(xbuck.hsin) v(xbuck.lsen) v(xbuck.z) v(xbuck.zen) v(xbuck.xgate.k)
++ v(xbuck.xpwr.dmp) v(xbuck.xpwr.dmpb)
 
 * run five cycles from rest
 * Start every node at 0 V: an operating point does not converge with the latches and PSP103.
@@ -73,6 +74,7 @@ let ls_pulses = 0
 let ls_without_hs = 0
 let dead_worst = 0
 let hs_ls_worst = 0
+let zcd_error_ns = 0
 let cycle = 1
 while cycle < 5
   let t1 = cycle*1u + 1n
@@ -102,6 +104,22 @@ while cycle < 5
       let turnoff_stress = (turnoff_stress + edge + abs(turnoff_stress - edge))/2
       let dead_worst = (dead_worst + dead + abs(dead_worst - dead))/2
       let hs_ls_worst = (hs_ls_worst + hs_ls + abs(hs_ls_worst - hs_ls))/2
+
+      * Take the zero crossing from the current's slope just before the release, so an
+      * early release is not timed by the slower fall on the body diode that follows.
+      meas tran trelease when v(xbuck.lsg)=half fall=1 from=$&tlson to=$&t2
+      meas tran irelease find i(lbuck) at=$&trelease
+      let tslope = trelease - 25n
+      if tslope < tlson + 2n
+        let tslope = tlson + 2n
+      end
+      meas tran islope find i(lbuck) at=$&tslope
+      let span_ns = (trelease - tslope)*1e9
+      let zcd_error = irelease*span_ns/(irelease - islope)
+      echo "cycle $&cycle: release with $&irelease A, $&zcd_error ns after zero current"
+      if abs(zcd_error) > abs(zcd_error_ns)
+        let zcd_error_ns = zcd_error
+      end
     end
   end
   let cycle = cycle + 1
@@ -111,11 +129,19 @@ meas tran s1 max vgs_hs from=1u to=5u
 meas tran s2 max vgd_hs from=1u to=5u
 meas tran s3 max vgs_ls from=1u to=5u
 meas tran s4 max vgd_ls from=1u to=5u
+let vgd_dp = abs(v(xbuck.xpwr.dmpb) - v(lx))
+let vgs_dp = abs(v(xbuck.xpwr.dmpb) - v(vout))
+let vgd_dn = abs(v(xbuck.xpwr.dmp) - v(lx))
+let vgs_dn = abs(v(xbuck.xpwr.dmp) - v(vout))
+meas tran s5 max vgd_dp from=1u to=5u
+meas tran s6 max vgs_dp from=1u to=5u
+meas tran s7 max vgd_dn from=1u to=5u
+meas tran s8 max vgs_dn from=1u to=5u
 let hv_stress_v = s1
-foreach part s2 s3 s4
+foreach part s2 s3 s4 s5 s6 s7 s8
   let hv_stress_v = (hv_stress_v + $part + abs(hv_stress_v - $part))/2
 end
-echo "stress parts hs vgs $&s1 vgd $&s2, ls vgs $&s3 vgd $&s4"
+echo "stress parts hs vgs $&s1 vgd $&s2, ls vgs $&s3 vgd $&s4, damping pmos $&s5 $&s6, nmos $&s7 $&s8"
 
 * LX excursions and time on the body diodes
 meas tran lx_min_v min v(lx) from=1u to=5u
@@ -123,6 +149,8 @@ meas tran lx_max_v max v(lx) from=1u to=5u
 let below = v(lx) lt -0.3
 meas tran tbelow integ below from=1u to=5u
 let lx_diode_ns = tbelow*1e9/(hs_pulses + 1e-9)
+let lx_over = v(lx) - v(vrect)
+meas tran lx_over_vrect_v max lx_over from=1u to=5u
 
 * overlap of the two switches
 let hs_on = (v(vrect) - v(xbuck.hsg)) gt 0.5
@@ -130,6 +158,12 @@ let ls_on = v(xbuck.lsg) gt 0.5
 let both = hs_on * ls_on
 meas tran toverlap integ both from=1u to=5u
 let overlap_ns = toverlap*1e9
+
+* damping switch on while a power switch is on
+let damp_on = (v(xbuck.xpwr.dmp) gt 0.5) + ((v(vrect) - v(xbuck.xpwr.dmpb)) gt 0.5)
+let damp_both = (damp_on gt 0.5) * ((hs_on + ls_on) gt 0.5)
+meas tran tdamp integ damp_both from=1u to=5u
+let damp_overlap_ns = tdamp*1e9
 
 * charge delivered and the reverse current after release
 meas tran qdeliver integ i(lbuck) from=2u to=4u
@@ -153,10 +187,13 @@ echo "hv_stress_v = $&hv_stress_v"
 echo "turnoff_stress_v = $&turnoff_stress"
 echo "lx_min_v = $&lx_min_v"
 echo "lx_max_v = $&lx_max_v"
+echo "lx_over_vrect_v = $&lx_over_vrect_v"
 echo "lx_diode_ns = $&lx_diode_ns"
 echo "dead_time_ns = $&dead_worst"
 echo "hs_gate_to_ls_gate_ns = $&hs_ls_worst"
 echo "overlap_ns = $&overlap_ns"
+echo "damp_overlap_ns = $&damp_overlap_ns"
+echo "zcd_error_ns = $&zcd_error_ns"
 echo "peak_current_ma = $&peak_ma"
 echo "reverse_current_ua = $&reverse_ua"
 echo "charge_per_pulse_nc = $&charge_nc"

@@ -20,7 +20,7 @@ VS S 0 0
 VSB SB 0 {vrect}
 VHSG HSG 0 {vrect}
 VZ Z 0 0
-XGATE P1 P2 S SB HSG Z HSIN LSEN ZEN VRG 0 gate
+XGATE P1 P2 S SB HSG Z HSIN LSEN ZEN DEN VRG 0 gate
 
 .control
 set num_threads=1

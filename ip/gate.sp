@@ -1,5 +1,5 @@
 * Cycle gate, VRECT domain
-.subckt gate P1 P2 S SB HSG Z HSIN LSEN ZEN VRECT VSS
+.subckt gate P1 P2 S SB HSG Z HSIN LSEN ZEN DEN VRECT VSS
 
 * window flag, set by P2 or a skipped cycle and cleared by P1
 XPW1 W1 P1 VRECT VRECT sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -95,14 +95,20 @@ XPL3 LSEN LSENB VRECT VRECT sg13_hv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u 
 XNL3 LSEN LSENB VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 
-* ZCD enable, from P1 falling in a delivering cycle to the zero crossing or the window end
-* It leads the low-side turn-on by the dead time, so the ZCD bias has settled before its output is unblanked.
+* ZCD enable, from P1 rising in a delivering cycle to the zero crossing or the window end
+* It starts with the high-side pulse because the large ZCD input pair needs most of that
+* pulse to settle its bias. The output stays blanked until the low side is on.
 XPJ1 J1 K VRECT VRECT sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XPJ2 J2 P1 J1 VRECT sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XPJ3 J3 EOW J2 VRECT sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XPJ4 ZEN ZT J3 VRECT sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPJ2 J2 EOW J1 VRECT sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPJ3 ZEN ZT J2 VRECT sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNJ1 ZEN K VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNJ2 ZEN P1 VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNJ3 ZEN EOW VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNJ4 ZEN ZT VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNJ2 ZEN EOW VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNJ3 ZEN ZT VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* damping enable: P1 low and ZCD done
+* P1 drops DEN at the start of every cycle, ahead of the high-side driver.
+XPD1 D1 ZEN VRECT VRECT sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPD2 DEN P1 D1 VRECT sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XND1 DEN ZEN VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XND2 DEN P1 VSS VSS sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; fast fall at P1 into 0.2 pF
 .ends
