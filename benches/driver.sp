@@ -9,7 +9,8 @@ vlsen lsen 0 PWL(0 0 405n 0 406n {vrect} 440n {vrect} 441n 0)
 
 xdrvh hsin hsg vrect 0 driver
 xdrvl lsen lsg vrect 0 driver
-xpwr hsg lsg vrect lx 0 powerstage
+* damping switch held off (DEN low)
+xpwr hsg lsg 0 vrect lx vout 0 powerstage
 
 * board inductor into VOUT held at the rail
 lbuck lx lbuck 4.7u
