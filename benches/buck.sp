@@ -18,12 +18,14 @@ vmeas vrect vbuck 0
 
 * phases and skip decision, each through 100 ohm
 * SKIP changes only while PH2 is high, away from the hold latch window.
-* Cycles 0, 1 and 4 are skipped, cycles 2 and 3 deliver.
+* Cycles 0 to 2 and 5 are skipped, cycles 3 and 4 deliver. The level shifters'
+* local rails need about 2 us after VRECT steps up at slow, so the figures start
+* with cycle 2.
 vph1 ph1s 0 PULSE(0 {vdd} 0 2n 2n 98n 1u)
 rph1 ph1s ph1 100
 vph2 ph2s 0 PULSE(0 {vdd} 110n 2n 2n 778n 1u)
 rph2 ph2s ph2 100
-vskip skips 0 PWL(0 {vrail} 1.5u {vrail} 1.502u 0 3.5u 0 3.502u {vrail})
+vskip skips 0 PWL(0 {vrail} 2.5u {vrail} 2.502u 0 4.5u 0 4.502u {vrail})
 rskip skips skip 100
 
 xbuck ph1 ph2 skip vbuck lx vout 0 buck
@@ -46,16 +48,16 @@ save v(vrect) v(vbuck) v(lx) v(vout) i(vmeas) i(lbuck) v(xbuck.hsg) v(xbuck.lsg)
 + v(xbuck.xgate.hson) v(xbuck.xgate.g2) v(xbuck.hsin) v(xbuck.lsen) v(xbuck.z) v(xbuck.zen) v(xbuck.xgate.k)
 + v(xbuck.xpwr.dmp) v(xbuck.xpwr.dmpb)
 
-* run five cycles from rest
+* run six cycles from rest
 * Start every node at 0 V: an operating point does not converge with the latches and PSP103.
-echo "bench: transient 0 to 5 us"
-tran 0.5n 5u 0 0.5n uic
+echo "bench: transient 0 to 6 us"
+tran 0.5n 6u 0 0.5n uic
 
 * check that the run reached its end
 echo "bench: measuring"
 let run_end_us = time[length(time) - 1]*1e6
 echo "run_end_us = $&run_end_us"
-if run_end_us < 4.999
+if run_end_us < 5.999
   echo "bench: run stopped early, figures below are not valid"
 end
 
@@ -67,7 +69,7 @@ let vgd_ls = abs(v(xbuck.lsg) - v(lx))
 let turnoff_stress = 0
 
 * classify each cycle
-meas tran vr avg v(vrect) from=1u to=5u
+meas tran vr avg v(vrect) from=2u to=6u
 let half = vr/2
 let hs_pulses = 0
 let ls_pulses = 0
@@ -75,8 +77,8 @@ let ls_without_hs = 0
 let dead_worst = 0
 let hs_ls_worst = 0
 let zcd_error_ns = 0
-let cycle = 1
-while cycle < 5
+let cycle = 2
+while cycle < 6
   let t1 = cycle*1u + 1n
   let t2 = cycle*1u + 999n
   meas tran hsmin min v(xbuck.hsg) from=$&t1 to=$&t2
@@ -125,18 +127,18 @@ while cycle < 5
   let cycle = cycle + 1
 end
 
-meas tran s1 max vgs_hs from=1u to=5u
-meas tran s2 max vgd_hs from=1u to=5u
-meas tran s3 max vgs_ls from=1u to=5u
-meas tran s4 max vgd_ls from=1u to=5u
+meas tran s1 max vgs_hs from=2u to=6u
+meas tran s2 max vgd_hs from=2u to=6u
+meas tran s3 max vgs_ls from=2u to=6u
+meas tran s4 max vgd_ls from=2u to=6u
 let vgd_dp = abs(v(xbuck.xpwr.dmpb) - v(lx))
 let vgs_dp = abs(v(xbuck.xpwr.dmpb) - v(vout))
 let vgd_dn = abs(v(xbuck.xpwr.dmp) - v(lx))
 let vgs_dn = abs(v(xbuck.xpwr.dmp) - v(vout))
-meas tran s5 max vgd_dp from=1u to=5u
-meas tran s6 max vgs_dp from=1u to=5u
-meas tran s7 max vgd_dn from=1u to=5u
-meas tran s8 max vgs_dn from=1u to=5u
+meas tran s5 max vgd_dp from=2u to=6u
+meas tran s6 max vgs_dp from=2u to=6u
+meas tran s7 max vgd_dn from=2u to=6u
+meas tran s8 max vgs_dn from=2u to=6u
 let hv_stress_v = s1
 foreach part s2 s3 s4 s5 s6 s7 s8
   let hv_stress_v = (hv_stress_v + $part + abs(hv_stress_v - $part))/2
@@ -144,38 +146,38 @@ end
 echo "stress parts hs vgs $&s1 vgd $&s2, ls vgs $&s3 vgd $&s4, damping pmos $&s5 $&s6, nmos $&s7 $&s8"
 
 * LX excursions and time on the body diodes
-meas tran lx_min_v min v(lx) from=1u to=5u
-meas tran lx_max_v max v(lx) from=1u to=5u
+meas tran lx_min_v min v(lx) from=2u to=6u
+meas tran lx_max_v max v(lx) from=2u to=6u
 let below = v(lx) lt -0.3
-meas tran tbelow integ below from=1u to=5u
+meas tran tbelow integ below from=2u to=6u
 let lx_diode_ns = tbelow*1e9/(hs_pulses + 1e-9)
 let lx_over = v(lx) - v(vrect)
-meas tran lx_over_vrect_v max lx_over from=1u to=5u
+meas tran lx_over_vrect_v max lx_over from=2u to=6u
 
 * overlap of the two switches
 let hs_on = (v(vrect) - v(xbuck.hsg)) gt 0.5
 let ls_on = v(xbuck.lsg) gt 0.5
 let both = hs_on * ls_on
-meas tran toverlap integ both from=1u to=5u
+meas tran toverlap integ both from=2u to=6u
 let overlap_ns = toverlap*1e9
 
 * damping switch on while a power switch is on
 let damp_on = (v(xbuck.xpwr.dmp) gt 0.5) + ((v(vrect) - v(xbuck.xpwr.dmpb)) gt 0.5)
 let damp_both = (damp_on gt 0.5) * ((hs_on + ls_on) gt 0.5)
-meas tran tdamp integ damp_both from=1u to=5u
+meas tran tdamp integ damp_both from=2u to=6u
 let damp_overlap_ns = tdamp*1e9
 
 * charge delivered and the reverse current after release
-meas tran qdeliver integ i(lbuck) from=2u to=4u
+meas tran qdeliver integ i(lbuck) from=3u to=5u
 let charge_nc = qdeliver*1e9/2
-meas tran imin min i(lbuck) from=1u to=5u
+meas tran imin min i(lbuck) from=2u to=6u
 let reverse_ua = imin*1e6
-meas tran ipeak max i(lbuck) from=1u to=5u
+meas tran ipeak max i(lbuck) from=2u to=6u
 let peak_ma = ipeak*1e3
 
 * supply charge over one delivering and one skipped cycle
-meas tran qsupply integ i(vmeas) from=3u to=4u
-meas tran qskip integ i(vmeas) from=4u to=5u
+meas tran qsupply integ i(vmeas) from=4u to=5u
+meas tran qskip integ i(vmeas) from=5u to=6u
 let supply_nc = qsupply*1e9
 let skip_nc = qskip*1e9
 
