@@ -384,6 +384,75 @@ after the ZCD release, which leaves 3.4 mA of reverse current at 2.8 V and
 5.4 mA at 1.55 V (buck bench, tt), so the ZCD releases late. The ZCD itself
 was not changed here.
 
+ZCD release and LX damping
+--------------------------
+
+The ZCD's input pair is 28/4.2 um against 35.64/4.2 um (118 and 150 um2), so
+its mismatch stays small where LX moves only about 0.2 mV/ns near zero
+current. With 60 um2 devices the release error's 3 sigma was 16.7 ns (slow,
+VRECT 1.55 V, 30 samples). Failures met on the way:
+
+- With its bias enabled at PH1's fall, the larger pair released the low side
+  within 8 ns of its turn-on at 38 mA (tt, VRECT 2.8 V), because VG had not
+  settled behind the larger gates. The ZCD is now enabled from PH1's rise in
+  delivering cycles, with 16/4 um mirrors and a 30 kohm bias resistor.
+- It then released 26 ns late at 2.8 V and 50 ns late at 1.55 V (tt). With
+  XNA 10 % narrower than XNB the release was on time at 1.55 V but 90 ns early
+  at 2.8 V, where LX fell onto the low-side diode and the high side saw 3.57 V
+  gate to drain. The width offset grows with the bias current (8.5 mV at 5 uA,
+  22 mV at 57 uA) while the delay it covers shrinks as VRECT rises. An rppd of
+  about 0.7 kohm in the reference source takes back part of that lead.
+- The large pair released falsely at LS turn-on, because the gate charge
+  drawn through XNA dips VG by about 75 mV. A capacitor on VG made it worse.
+  A long nMOS (0.5/4 um) in the LSG sense inverter keeps the output blanked
+  until VG has recovered.
+
+The damping switch joins LX to VOUT from the moment LX rises above VOUT less
+one threshold after the release until the next PH1. A pMOS with its well at
+VRECT is weak at high VRECT because of body effect (10 um gave 6.7 kohm at
+VRECT 1.45 V and 61 kohm at 2.0 V), and an nMOS with its gate at VRECT is off
+at 1.45 V, so the switch is a 200 um pMOS in parallel with a 30 um nMOS. A
+first detector with a 0.5/3 um pull-up turned the switch on 16 ns after the
+release, when LX had already reached VRECT + 0.6 V. DEN (PH1 or ZEN low)
+drives the pMOS pull-up directly, so the switch is off one stage after PH1,
+about 0.5 ns ahead of the high side at tt, 2.8 V.
+
+The buck bench (benches/buck.sp) prints the release error (zcd_error_ns,
+signed, positive late, worst delivering cycle, zero crossing taken from the
+current's slope in the 25 ns before the release) and LX's largest excursion
+above VRECT (lx_over_vrect_v). Its cycles now start after 2 us, since at slow
+the level shifters' local rails take that long after VRECT steps up, and a
+sample that delivered in its first skipped cycle read a 67 ns error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Buck bench, schematic
+     - tt, VRECT 2.8 V
+     - tt, VRECT 1.55 V
+     - slow, VRECT 1.55 V
+   * - zcd_error_ns
+     - +5.92
+     - +0.68
+     - +1.26
+   * - lx_over_vrect_v
+     - -0.001
+     - -0.001
+     - -0.001
+   * - hv_stress_v
+     - 2.89
+     - 2.23
+     - 2.30
+   * - reverse current at release
+     - 1.37 mA
+     - 0.15 mA
+     - 0.23 mA
+
+The tt columns come from ``signoff sim ... buck`` runs of the bench before
+its cycles moved by 1 us, the slow column from a run of the present bench.
+Before this change the release left 3.4 mA of reverse current at 2.8 V and
+5.4 mA at 1.55 V (tt). The buck gained 16 MOS instances.
+
 Logic in the closed loop
 ------------------------
 
