@@ -193,9 +193,11 @@ findings 16 to 27, and a review of the changed plan findings 28 to 32.
      - After each pulse at 1.8 and 2.2 V peak LX rang up to about twice VOUT,
        above VRECT, and the ZCD released 12.7 ns late at ss.
      - Minor
-     - Not built yet: the LX-to-VOUT damping switch and a ZCD with larger
-       input devices.
-     - Row hv_stress; the buck bench's LX excursion figure.
+     - A CMOS LX-to-VOUT damping switch, on from LX rising past VOUT after
+       the release to the next PH1, and a ZCD with a 118/150 um2 input pair
+       enabled from PH1's rise.
+     - Row hv_stress; project row zcd_error; the buck bench's
+       lx_over_vrect_v.
    * - 24
      - The switch wells dipped 0.37 V below VRECT at each turn-on.
      - Minor
@@ -243,9 +245,10 @@ findings 16 to 27, and a review of the changed plan findings 28 to 32.
      - The ZCD's mismatch (about 27 ns at 3 sigma) and an nMOS damping switch
        turn release errors into lost charge.
      - Serious
-     - Not built yet: a ZCD with input devices of at least 60 um2 and a CMOS
-       damping switch.
-     - A 30-sample run of the buck bench at slow, 1.8 V peak (not yet run).
+     - A ZCD with a 118 and a 150 um2 input device (60 um2 gave 16.7 ns at
+       3 sigma) and the CMOS damping switch of finding 23.
+     - Project row zcd_error_spread: 30 samples of the buck bench at slow,
+       VRECT 1.55 V.
    * - 31
      - Comparator tails fed 1:1 from VOUT would draw about 16 uA from VOUT.
      - Minor
