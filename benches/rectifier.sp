@@ -17,8 +17,12 @@ Ctank coilp coiln 127p
 Cpadp coilp 0 1p
 Cpadn coiln 0 1p
 
+* Place the rectifier behind pin ammeters
+Vpin_p coilp pin_p 0
+Vpin_n coiln pin_n 0
+xrect pin_p pin_n vrect 0 rectifier
+
 * Load the rectifier
-xrect coilp coiln vrect 0 rectifier
 Vcap vrect reservoir 0
 Creservoir reservoir 0 200n
 Iload vrect 0 {load_ma*1m}
@@ -30,7 +34,7 @@ Vload_ref load_ref 0 {load_ma*1m}
 
 .control
 set num_threads=1
-save vrect load_ref coilp coiln srcp i(Vcap) i(Ltank)
+save vrect load_ref coilp coiln i(Vcap) i(Vpin_p) i(Vpin_n) xrect.well_p xrect.well_n xrect.swell_p xrect.swell_n xrect.start_p xrect.start_n
 
 * Search the start level with no net reservoir current
 * Each pass runs 12 coil periods and averages the last 5. Settling by itself would take
@@ -80,14 +84,41 @@ end
 echo "dc_ratio = $&ratio"
 echo "cap_current_pct = $&percent"
 
-* Compare the rectifier input power, less the tank loss, with the load power
-let coil_power = (v(coilp) - v(coiln))*(v(srcp) - v(coilp))/1 - 0.5*i(Ltank)*i(Ltank)
-meas tran input_power avg coil_power from=0.7u to=1.2u
-let output_power = vrect_mean*load_current
+* Compare the power into the rectifier's pins with its output
+* The pins see no tank, so the decaying DC current of an inductor started at 0 A
+* does not count as loss. The output includes the reservoir's energy change.
+let pin_power = v(coilp)*i(Vpin_p) + v(coiln)*i(Vpin_n)
+let out_power = v(vrect)*(i(Vcap) + v(load_ref))
+meas tran input_power avg pin_power from=0.7u to=1.2u
+meas tran output_power avg out_power from=0.7u to=1.2u
 let loss = (input_power - output_power)*1e6
 let efficiency = 100*output_power/input_power
 echo "rect_loss_uw = $&loss"
 echo "rect_efficiency_pct = $&efficiency"
+
+* Find the largest forward bias of a switch well
+let high_p = v(coilp)*(v(coilp) gt v(vrect)) + v(vrect)*(v(coilp) le v(vrect))
+let high_n = v(coiln)*(v(coiln) gt v(vrect)) + v(vrect)*(v(coiln) le v(vrect))
+let forward_rp = high_p - v(xrect.well_p)
+let forward_rn = high_n - v(xrect.well_n)
+let forward_sp = high_p - v(xrect.swell_p)
+let forward_sn = high_n - v(xrect.swell_n)
+meas tran rp_forward max forward_rp from=0.2u to=1.2u
+meas tran rn_forward max forward_rn from=0.2u to=1.2u
+meas tran sp_forward max forward_sp from=0.2u to=1.2u
+meas tran sn_forward max forward_sn from=0.2u to=1.2u
+let forward_run = rp_forward*(rp_forward ge rn_forward) + rn_forward*(rp_forward lt rn_forward)
+let forward_start = sp_forward*(sp_forward ge sn_forward) + sn_forward*(sp_forward lt sn_forward)
+let forward = forward_run*(forward_run ge forward_start) + forward_start*(forward_run lt forward_start)
+echo "run_well_forward_v = $&forward_run"
+echo "well_forward_v = $&forward"
+
+* Find the largest start gate swing, near zero above the starved level
+meas tran start_p_min min v(xrect.start_p) from=0.2u to=1.2u
+meas tran start_n_min min v(xrect.start_n) from=0.2u to=1.2u
+let start_min = start_p_min*(start_p_min le start_n_min) + start_n_min*(start_p_min gt start_n_min)
+let start_drop = vrect_mean - start_min
+echo "start_drop_v = $&start_drop"
 rusage all
 .endc
 .end

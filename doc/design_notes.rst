@@ -526,6 +526,124 @@ peak, 0.5 mA the rectifier's loss at its pins fell to 412 uW with a ratio of
   opposite of the spread the two comparator budgets need.
 - The rectifier grew from 74 to 106 MOS instances.
 
+Rectifier drive at 3.0 V peak, second repair
+--------------------------------------------
+
+The netlists now carry the repair. Each side has a 300 um run switch whose
+gate stops about 1.6 V below VRECT at high VRECT, and a 660 um start switch.
+The coil-powered detector turns both switches on while COIL exceeds VRECT by
+about one threshold. Below the level at which the floor stack starves (about
+2.1 to 2.6 V, fast to slow) the start switch also follows the run switch, so
+the rectifier has 960 um a side where the on-resistance matters. Above that
+level the start gate is parked at VRECT and costs no drive. Both wells are
+tied to their coil end while their switch conducts.
+
+The trial's failures were met as follows:
+
+- Cold start stall at VRECT 0.956 V (tt, 1.8 V peak). The detector's 400 kohm
+  load kept overdrive up for tens of nanoseconds after the coil peak, and the
+  4 um park device could not lift the 660 um gate at VRECT 1 V, so the start
+  switch conducted backwards for most of the falling half cycle (up to 8 mA
+  with VRECT held at 0.95 V). The load is now 100 kohm, the detector also
+  forces the run driver on, and the start gate has its own inverter
+  (48/32 um), driven from the run driver below the starved level.
+- Turn-off delay at slow, VRECT 1.45 V. The sense node slewed too slowly at
+  the low unit current of the slow corner. A 1.2 Mohm resistor now adds half
+  again the bias current while the floor stack starves, which costs nothing
+  at high VRECT.
+- Slow gate fall at high VRECT. The floor follower idles below its threshold
+  and took about 5 ns to sink the gate's charge, a large part of the 10 ns
+  conduction at 3.0 V peak. A 1.9 pF capacitor on the floor now takes that
+  charge at the edge, and the gate falls within about 1 ns.
+- Early turn-off at fast. With 0.4 units left on the sense node while the
+  switch conducts, sense stayed near 0.9 V and the latch reset during
+  conduction. The on-state sink is now one unit.
+- Well forward bias of the start switch. Once the start switch switches at
+  10 MHz its gate edge pulled its well 0.31 V below the coil (tt, 2.0 V peak).
+  Its well now has the run well's tie device and capacitor, scaled to its
+  width.
+
+The results, with the rectifier and cgcomp benches at the corners shown
+(``--samples 0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner and condition
+     - Trial
+     - Now
+     - Budget
+   * - Rectifier loss at its pins
+     - fast, 70 C, 3.0 V peak, 0.5 mA
+     - 412 uW
+     - 410.7 uW
+     - near 330 uW
+   * - dc_ratio
+     - fast, 70 C, 3.0 V peak, 0.5 mA
+     - 0.885
+     - 0.897
+     -
+   * - dc_ratio
+     - tt, 27 C, 2.0 V peak, 0.5 mA
+     -
+     - 0.904
+     - 0.86 (row 0.80)
+   * - dc_ratio
+     - slow, 0 C, 1.8 V peak, 0.5 mA
+     - 0.837
+     - 0.888
+     - 0.86
+   * - well_forward_v
+     - worst of the three rectifier runs above
+     - 0.285 V
+     - 0.261 V
+     - 0.3 V
+   * - Turn-off delay
+     - slow, 0 C, VRECT 1.45 V
+     - 2.92 ns
+     - 1.54 ns
+     - 2 ns
+   * - Comparator supply, drive included
+     - fast, 70 C, VRECT 2.9 V
+     - 38.9 uA
+     - 40.3 uA
+     - 35 uA
+   * - VRECT to 0.86 of the peak (coldstart_rect)
+     - tt, 27 C, 1.8 V peak
+     - stalled at 0.956 V
+     - 101.1 us (93.1 us before the start wells were tied)
+     - about 60 us
+   * - VRECT to 0.86 of the peak (coldstart_rect)
+     - slow, 0 C, 1.8 V peak
+     -
+     - not reached in 150 us
+     - no stall
+
+Two budgets are still missed. The comparator draws 40.3 uA at fast, VRECT
+2.9 V, against 35 uA, and its tail with COIL held at VRECT is 28.0 uA. About
+half of it is the gate drive (switch gate and driver), and 5.5 uA is the bias
+resistors' own current, which grows with VRECT. The tail fed from VOUT, which
+would take that part out, was not built. The rectifier's loss at 3.0 V peak
+is therefore about 80 uW above the 330 uW that 40 % efficiency needs. The cold
+start at slow did not reach 1.548 V within the bench's 150 us (run before the
+start wells were tied), although the settled ratio at slow, 1.8 V peak is
+0.888. Whether the slow run stalls or is only slow was not measured. The bench
+now prints VRECT at its end (vrect_end_v) to tell the two apart. With VRECT
+held at 0.9 V (slow, 1.8 V peak, after 1 us) the rectifier delivered only
+0.33 mA, against 1.72 mA at 1.1 V. There the comparator turns the switches on
+after the coil peak and holds them until COIL is near VSS, so they conduct
+backwards for part of the falling half cycle. The wells were also 0.52 V
+forward at that point, so the 0.3 V limit holds only in the settled runs
+above.
+
+The cold start at tt also misses the 60 us aim. Tying the start wells
+lengthened it from 93.1 to 101.1 us and raised the largest current through
+both switches at once from 5.0 to 8.5 mA. The cause was not studied.
+
+The rectifier has 128 MOS instances (trial 106, before the trial 74), which
+brings the whole circuit to about 384.
+
 Test-mode trip read at the start
 --------------------------------
 
