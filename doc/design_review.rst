@@ -161,8 +161,8 @@ findings 16 to 27, and a review of the changed plan findings 28 to 32.
      - The rectifier bench's tank started at 0 A, so a decaying DC current
        overstated its loss by 84 to 212 uW.
      - Minor
-     - Open in the project's bench. The trial measured the loss at the
-       rectifier's pins instead.
+     - The rectifier bench measures the loss at the rectifier's pins
+       (410.7 uW at fast, 70 C, 3.0 V peak, 0.5 mA).
      - The rectifier bench's loss figure.
    * - 20
      - The set-point tripped from 0.843 V (ff, 70 C) to 1.128 V (ss, 0 C)
@@ -201,8 +201,8 @@ findings 16 to 27, and a review of the changed plan findings 28 to 32.
    * - 24
      - The switch wells dipped 0.37 V below VRECT at each turn-on.
      - Minor
-     - Open. Gated well ties in the trial held the forward bias at or below
-       0.285 V.
+     - Gated well ties on the run and start switches; the rectifier bench
+       prints the forward bias (0.261 V fast, 0.191 V tt, 0.212 V slow).
      - The rectifier bench's well forward-bias figure.
    * - 25
      - make typ stopped, the buck bench lacked a parameter, notes disagreed
@@ -238,8 +238,10 @@ findings 16 to 27, and a review of the changed plan findings 28 to 32.
    * - 29
      - With 300 um run switches alone the cold start takes about 190 us.
      - Serious
-     - Open. The trial's start switch stalled VRECT at 0.956 V, because its
-       gate is released late.
+     - A 660 um start switch a side on its own driver, released 1.3 ns after
+       the run switch. The rectifier alone reaches 0.86 of the peak in
+       101.1 us at tt (coldstart_rect); slow did not reach it in 150 us.
+       Open.
      - Rows cold_start and cold_start_peak.
    * - 30
      - The ZCD's mismatch (about 27 ns at 3 sigma) and an nMOS damping switch
