@@ -34,7 +34,7 @@ Vload_ref load_ref 0 {load_ma*1m}
 
 .control
 set num_threads=1
-save vrect load_ref coilp coiln i(Vcap) i(Vpin_p) i(Vpin_n) xrect.well_p xrect.well_n xrect.swell_p xrect.swell_n xrect.start_p xrect.start_n
+save vrect load_ref srcp srcn coilp coiln i(Vcap) i(Vpin_p) i(Vpin_n) xrect.well_p xrect.well_n xrect.swell_p xrect.swell_n xrect.start_p xrect.start_n
 
 * Search the start level with no net reservoir current
 * Each pass runs 12 coil periods and averages the last 5. Settling by itself would take
@@ -44,6 +44,9 @@ let previous = 0
 let previous_current = 0
 let ratio = 0
 let percent = 100
+let best_ratio = 0
+let best_percent = 1e9
+let best_guess = 0.9
 let pass = 0
 while pass < 6
   alterparam start = $&guess
@@ -59,6 +62,29 @@ while pass < 6
   let ratio = vrect_mean/peak
   let percent = 100*abs(net_current)/load_current
   echo "pass $&pass: start $&guess ratio $&ratio net current $&percent %"
+
+  * Stop at a pass whose operating point lost the start level
+  * PSP103's operating point can fail near a latch's switching point, and
+  * ngspice's transient fallback then drops the .ic on VRECT.
+  let drive = v(srcp) - v(srcn)
+  meas tran source_peak max drive from=0 to=0.2u
+  let missed = abs(vrect_start - guess*source_peak)
+  if missed > 0.01*source_peak
+    echo "pass $&pass: operating point missed the start level, rerun the best pass"
+    let ratio = best_ratio
+    let percent = best_percent
+    alterparam start = $&best_guess
+    reset
+    tran 0.1n 1.2u
+    let run_end = time[length(time) - 1] * 1e6
+    echo "run: simulated $&run_end us"
+    break
+  end
+  if percent < best_percent
+    let best_ratio = ratio
+    let best_percent = percent
+    let best_guess = guess
+  end
   if percent < 1
     break
   end
@@ -80,6 +106,10 @@ while pass < 6
   let previous_current = net_current
   let guess = next
   let pass = pass + 1
+end
+if best_ratio = 0
+  echo "error: no pass kept its start level"
+  quit 1
 end
 echo "dc_ratio = $&ratio"
 echo "cap_current_pct = $&percent"
