@@ -13,26 +13,19 @@ Voffset wave source {-vrect}
 Rcoil source coil 20
 
 * Place the comparator
-xcomp coil supply gate start ground cgcomp
+xcomp coil supply gate ground cgcomp
 
-* Load it with one run switch, one start switch and their well switches
-xswitch coil gate vrect well sg13_hv_pmos w=300u l=0.5u ng=30 as=60p ad=57p ps=332u pd=311.4u
+* Load it with one rectifier switch and its well switches
+xswitch coil gate vrect well sg13_hv_pmos w=660u l=0.5u ng=66 as=128.4p ad=125.4p ps=705.7u pd=685.1u
 xwell_c well vrect coil well sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xwell_r well coil vrect well sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xwell_t well gate coil well sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xwell_cap well vrect cap_cmim w=25u l=25u
-xstart coil start vrect well_start sg13_hv_pmos w=660u l=0.5u ng=66 as=128.4p ad=125.4p ps=705.7u pd=685.1u
-xstart_c well_start vrect coil well_start sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xstart_r well_start coil vrect well_start sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Mark the switch threshold, half of VRECT at most
-* The gate stops about 1.6 V below VRECT at high VRECT, so half of VRECT would
-* sit near its low level there.
-Bmark mark 0 V=v(vrect) - min(0.5*v(vrect), 0.7)
+* Mark half of VRECT
+Bhalf half 0 V=0.5*v(vrect)
 
 .control
 set num_threads=1
-save coil gate start vrect mark i(Vsupply) i(Vground)
+save coil gate vrect half i(Vsupply) i(Vground)
 
 * Measure the tail with COIL held at VRECT
 op
@@ -43,22 +36,16 @@ alter Voffset dc=0
 * Time the second of three coil periods
 tran 20p 300n
 meas tran coil_fall when v(coil)=v(vrect) fall=1 td=110n
-meas tran gate_rise when v(gate)=v(mark) rise=1 td=110n
+meas tran gate_rise when v(gate)=v(half) rise=1 td=110n
 meas tran coil_rise when v(coil)=v(vrect) rise=1 td=100n
-meas tran gate_fall when v(gate)=v(mark) fall=1 td=100n
+meas tran gate_fall when v(gate)=v(half) fall=1 td=100n
 meas tran supply_avg avg i(Vsupply) from=100n to=300n
 let turnoff = (gate_rise - coil_fall)*1e9
 let turnon = (gate_fall - coil_rise)*1e9
 let supply = supply_avg*1e6
-meas tran gate_min min v(gate) from=100n to=300n
-meas tran start_min min v(start) from=100n to=300n
-let gate_drop = vrect[0] - gate_min
-let start_drop = vrect[0] - start_min
 echo "turnoff_delay_ns = $&turnoff"
 echo "turnon_delay_ns = $&turnon"
 echo "supply_ua = $&supply"
-echo "gate_drop_v = $&gate_drop"
-echo "start_drop_v = $&start_drop"
 
 * Report the run
 let run_end = time[length(time) - 1] * 1e6

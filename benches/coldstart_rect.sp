@@ -26,7 +26,7 @@ Vpeak_ref peak_ref 0 {coil_peak}
 
 .control
 set num_threads=1
-save vrect peak_ref coilp coiln @n.xrect.xswitch_p.nsg13_hv_pmos[ids] @n.xrect.xswitch_n.nsg13_hv_pmos[ids] @n.xrect.xstart_p.nsg13_hv_pmos[ids] @n.xrect.xstart_n.nsg13_hv_pmos[ids]
+save vrect peak_ref coilp coiln @n.xrect.xswitch_p.nsg13_hv_pmos[ids] @n.xrect.xswitch_n.nsg13_hv_pmos[ids]
 op
 let level = 0.86*v(peak_ref)
 let stop_level = level + 0.02
@@ -35,7 +35,7 @@ set finish = "$&stop_level"
 
 * Run until VRECT is just past the target, at most 150 us
 stop when v(vrect) > $finish
-tran 0.5n 150u 0 0.5n
+tran 1n 150u
 let target = $target
 
 * Time VRECT to 0.86 of the coil peak, 1 s when never reached
@@ -43,18 +43,10 @@ let late = (v(vrect) lt target)
 let up = vecmin(time + late)*1e6
 echo "vrect_up_us = $&up"
 
-* Report the last VRECT, so a run that misses the target shows where it got to
-let vrect_all = v(vrect)
-let vrect_end = vrect_all[length(vrect_all) - 1]
-echo "vrect_end_v = $&vrect_end"
-
 * Split the switch currents, positive from the coil into VRECT
 * The model reports the channel current unsigned, so it takes the sign of the drop.
-* Each side counts its run and start switches together.
-let side_p = @n.xrect.xswitch_p.nsg13_hv_pmos[ids] + @n.xrect.xstart_p.nsg13_hv_pmos[ids]
-let side_n = @n.xrect.xswitch_n.nsg13_hv_pmos[ids] + @n.xrect.xstart_n.nsg13_hv_pmos[ids]
-let into_p = side_p*(2*(v(coilp) gt v(vrect)) - 1)
-let into_n = side_n*(2*(v(coiln) gt v(vrect)) - 1)
+let into_p = @n.xrect.xswitch_p.nsg13_hv_pmos[ids]*(2*(v(coilp) gt v(vrect)) - 1)
+let into_n = @n.xrect.xswitch_n.nsg13_hv_pmos[ids]*(2*(v(coiln) gt v(vrect)) - 1)
 let forward_p = into_p*(into_p gt 0)
 let forward_n = into_n*(into_n gt 0)
 let reverse_p = -into_p*(into_p lt 0)

@@ -34,7 +34,7 @@ Vload_ref load_ref 0 {load_ma*1m}
 
 .control
 set num_threads=1
-save vrect load_ref srcp srcn coilp coiln i(Vcap) i(Vpin_p) i(Vpin_n) xrect.well_p xrect.well_n xrect.swell_p xrect.swell_n xrect.start_p xrect.start_n
+save vrect load_ref srcp srcn coilp coiln i(Vcap) i(Vpin_p) i(Vpin_n) xrect.well_p xrect.well_n
 
 * Search the start level with no net reservoir current
 * Each pass runs 12 coil periods and averages the last 5. Settling by itself would take
@@ -129,26 +129,12 @@ echo "rect_efficiency_pct = $&efficiency"
 * Find the largest forward bias of a switch well
 let high_p = v(coilp)*(v(coilp) gt v(vrect)) + v(vrect)*(v(coilp) le v(vrect))
 let high_n = v(coiln)*(v(coiln) gt v(vrect)) + v(vrect)*(v(coiln) le v(vrect))
-let forward_rp = high_p - v(xrect.well_p)
-let forward_rn = high_n - v(xrect.well_n)
-let forward_sp = high_p - v(xrect.swell_p)
-let forward_sn = high_n - v(xrect.swell_n)
-meas tran rp_forward max forward_rp from=0.2u to=1.2u
-meas tran rn_forward max forward_rn from=0.2u to=1.2u
-meas tran sp_forward max forward_sp from=0.2u to=1.2u
-meas tran sn_forward max forward_sn from=0.2u to=1.2u
-let forward_run = rp_forward*(rp_forward ge rn_forward) + rn_forward*(rp_forward lt rn_forward)
-let forward_start = sp_forward*(sp_forward ge sn_forward) + sn_forward*(sp_forward lt sn_forward)
-let forward = forward_run*(forward_run ge forward_start) + forward_start*(forward_run lt forward_start)
-echo "run_well_forward_v = $&forward_run"
+let forward_p = high_p - v(xrect.well_p)
+let forward_n = high_n - v(xrect.well_n)
+meas tran p_forward max forward_p from=0.2u to=1.2u
+meas tran n_forward max forward_n from=0.2u to=1.2u
+let forward = p_forward*(p_forward ge n_forward) + n_forward*(p_forward lt n_forward)
 echo "well_forward_v = $&forward"
-
-* Find the largest start gate swing, near zero above the starved level
-meas tran start_p_min min v(xrect.start_p) from=0.2u to=1.2u
-meas tran start_n_min min v(xrect.start_n) from=0.2u to=1.2u
-let start_min = start_p_min*(start_p_min le start_n_min) + start_n_min*(start_p_min gt start_n_min)
-let start_drop = vrect_mean - start_min
-echo "start_drop_v = $&start_drop"
 rusage all
 .endc
 .end

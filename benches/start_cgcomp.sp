@@ -8,17 +8,12 @@ Vground ground 0 0
 Bcoil wave 0 V=time < 22u ? v(vrect) : max(0, {vrect/0.88}*sin(2*pi*10e6*time))
 Rcoil wave coil 20
 
-xcomp coil supply gate start ground cgcomp
+xcomp coil supply gate ground cgcomp
 
-* Load it with one run switch, one start switch and their well switches
-xswitch coil gate vrect well sg13_hv_pmos w=300u l=0.5u ng=30 as=60p ad=57p ps=332u pd=311.4u
+* one rectifier switch and its well switches
+xswitch coil gate vrect well sg13_hv_pmos w=660u l=0.5u ng=66 as=128.4p ad=125.4p ps=705.7u pd=685.1u
 xwell_c well vrect coil well sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xwell_r well coil vrect well sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xwell_t well gate coil well sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xwell_cap well vrect cap_cmim w=25u l=25u
-xstart coil start vrect well_start sg13_hv_pmos w=660u l=0.5u ng=66 as=128.4p ad=125.4p ps=705.7u pd=685.1u
-xstart_c well_start vrect coil well_start sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xstart_r well_start coil vrect well_start sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 .control
 set num_threads=1

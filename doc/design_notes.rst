@@ -529,7 +529,9 @@ peak, 0.5 mA the rectifier's loss at its pins fell to 412 uW with a ratio of
 Rectifier drive at 3.0 V peak, second repair
 --------------------------------------------
 
-The netlists now carry the repair. Each side has a 300 um run switch whose
+The second repair is kept on the branch rectifier-second and is not in the
+netlists of this revision (see the end of this section). Each side has a
+300 um run switch whose
 gate stops about 1.6 V below VRECT at high VRECT, and a 660 um start switch.
 The coil-powered detector turns both switches on while COIL exceeds VRECT by
 about one threshold. Below the level at which the floor stack starves (about
@@ -643,6 +645,25 @@ both switches at once from 5.0 to 8.5 mA. The cause was not studied.
 
 The rectifier has 128 MOS instances (trial 106, before the trial 74), which
 brings the whole circuit to about 384.
+
+In the closed loop (loop bench, extracted core, with the buck of this
+revision, ``signoff sim`` runs outside CI) the repair lifted the efficiency at
+slow, 0 C, 1.8 V peak from 46.3 to 58.5 % (VRECT 1.62 V against 1.47 V). The
+rectifier bench at fast, 70 C, 3.0 V peak gives 679 uW of loss at the pins
+for the netlists of this revision against 410.7 uW for the repair. Three
+faults kept it out of this revision:
+
+- A loop run cost 74 CPU-s a simulated microsecond against 54 (slow, 1.8 V
+  peak). Over CI's 15 loop runs, 3 start-ups, 3 cold starts and 3 test-mode
+  runs that adds about 150 CPU-minutes, which would take CI past its two
+  hours on 8 cores.
+- The loop at fast, 70 C, 3.0 V peak stopped with 'timestep too small' at
+  19.6 us (node srcp). With the netlists of this revision that point runs to
+  its end.
+- At slow, 0 C, 3.0 V peak the rectifier bench's level search gave 16.2 V.
+  Its sixth pass lost the operating point (gmin and source stepping failed),
+  and ngspice's transient fallback dropped the .ic on VRECT. The search now
+  ends at such a pass and keeps its best pass, in both versions.
 
 Test-mode trip read at the start
 --------------------------------
