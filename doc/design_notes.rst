@@ -363,7 +363,7 @@ the start-up rows. The cause inside ngspice was not found. Both benches are now
 command benches like the loop: ngspice runs in pipe mode, the bench script
 resumes it one microsecond at a time, and it stops 5 us after the first skip
 decision that follows VOUT's crossing of 0.84 V, or at the bench's end
-(60 us for both).
+(60 us, 90 us for the cold start).
 
 High-side gate stress at 3.0 V peak
 -----------------------------------
@@ -694,11 +694,8 @@ ngspice run of a point, the static trip's and the rectifier's included.
 
 The cold starts decide the end of the run, because the sign-off starts them
 only after the first loop runs. None reached the skip decision in 110 us
-(fast crossed 0.84 V at 77.2 us), so the cold-start bench stopped at 90 us in
-the next revision. The present rectifier costs about 37 % more CPU a simulated
-microsecond (74 against 54 CPU-s at slow, 1.8 V peak), and its own start
-takes 101 us at tt, so the cold-start bench now stops at 60 us. That holds CI
-under its two hours at the price of the cold-start figure at every corner.
+(fast crossed 0.84 V at 77.2 us), so the cold-start bench now stops at 90 us.
+That holds the fast figure and cuts about 18 % of each cold start.
 
 
 Crossed corners

@@ -152,17 +152,20 @@ findings 16 to 27, and a review of the changed plan findings 28 to 32.
      - Efficiency at 3.0 V peak, fast, 70 C was about 34.6 %, because the
        comparators' 10 MHz drive of the 660 um switches cost 526 uW.
      - Serious
-     - Open. A trial of the switch gate held 1.6 V below VRECT, 300 um run
-       switches and separate start switches cut the rectifier loss at fast,
-       3.0 V peak to 412 uW but stalled the cold start, so it is not in the
-       netlists (design notes).
+     - Open. A second repair (gate held 1.6 V below VRECT, 300 um run
+       switches, 660 um start switches on their own driver) cut the
+       rectifier loss at fast, 3.0 V peak from 679 to 411 uW and lifted the
+       loop's efficiency at slow, 1.8 V peak from 46 to 59 %, but added 37 %
+       to the loop's CPU and stopped the loop at fast, 3.0 V peak, so it is
+       kept on the branch rectifier-second (design notes).
      - Row efficiency at 3.0 V peak, every corner, 0 and 70 C.
    * - 19
      - The rectifier bench's tank started at 0 A, so a decaying DC current
        overstated its loss by 84 to 212 uW.
      - Minor
      - The rectifier bench measures the loss at the rectifier's pins
-       (410.7 uW at fast, 70 C, 3.0 V peak, 0.5 mA).
+       (679 uW at fast, 70 C, 3.0 V peak, 0.5 mA; 410.7 uW with the second
+       repair on the branch rectifier-second).
      - The rectifier bench's loss figure.
    * - 20
      - The set-point tripped from 0.843 V (ff, 70 C) to 1.128 V (ss, 0 C)
@@ -201,8 +204,10 @@ findings 16 to 27, and a review of the changed plan findings 28 to 32.
    * - 24
      - The switch wells dipped 0.37 V below VRECT at each turn-on.
      - Minor
-     - Gated well ties on the run and start switches; the rectifier bench
-       prints the forward bias (0.261 V fast, 0.191 V tt, 0.212 V slow).
+     - Open in the netlists (0.326 V at fast, 3.0 V peak). The second repair
+       on the branch rectifier-second ties the wells through gated devices
+       (0.261 V fast, 0.191 V tt, 0.212 V slow). The rectifier bench prints
+       the forward bias.
      - The rectifier bench's well forward-bias figure.
    * - 25
      - make typ stopped, the buck bench lacked a parameter, notes disagreed
@@ -238,10 +243,10 @@ findings 16 to 27, and a review of the changed plan findings 28 to 32.
    * - 29
      - With 300 um run switches alone the cold start takes about 190 us.
      - Serious
-     - A 660 um start switch a side on its own driver, released 1.3 ns after
-       the run switch. The rectifier alone reaches 0.86 of the peak in
-       101.1 us at tt (coldstart_rect); slow did not reach it in 150 us.
-       Open.
+     - Open. The second repair (branch rectifier-second) has a 660 um start
+       switch a side on its own driver, released 1.3 ns after the run switch,
+       and no longer stalls; the rectifier alone reached 0.86 of the peak in
+       101.1 us at tt (coldstart_rect), and slow did not in 150 us.
      - Rows cold_start and cold_start_peak.
    * - 30
      - The ZCD's mismatch (about 27 ns at 3 sigma) and an nMOS damping switch

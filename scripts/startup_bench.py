@@ -15,11 +15,9 @@ VECTORS = {"vout": "v(vout)", "vrect": "v(vrect)", "above": "v(xdut.above)"}
 STEP = 1e-6
 
 # Deck, first look, end and figure names of each bench
-# The cold start ends at 60 us to hold CI under its two hours. The rectifier alone
-# took 101 us at tt to reach 0.86 of the peak in its own bench.
 BENCHES = {
     "startup": ("benches/startup.sp", 15e-6, 60e-6, "startup_us", "vrect_unloaded_v"),
-    "cold": ("benches/coldstart.sp", 40e-6, 60e-6, "cold_start_us", None),
+    "cold": ("benches/coldstart.sp", 40e-6, 90e-6, "cold_start_us", None),
 }
 
 
