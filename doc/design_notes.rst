@@ -346,9 +346,19 @@ plan's 17 CPU-minutes at 3.0 V peak. A start-up run took 22 to 44 minutes
 start 45 to 58 for its 110 us, a test-mode run 18 to 20, and a set-point
 sample at most 12 s. The whole sign-off run took 81 minutes.
 
-Some runs at fast, 3.0 V peak still stop with 'timestep too small' with the
-gear setting (loop at 70 C after 18 us, test-mode ramp at 90 us, node srcp in
-both). The cause is not yet found.
+Some runs at 3.0 V peak still stop with 'timestep too small' with the gear
+setting (in the sign-off run of revision 8e52754 the loop at tt and slow,
+0 C, after 10 and 18 us, node srcp). The tt run was repeated outside CI with
+every node saved from 10.2 us (``signoff sim ... loop --corner tt --at
+temp=0 --at coil_peak=3.0``, then the same deck with ``save all``). It
+stopped at the same 10.4294 us. Over its last accepted steps (0.25 to 0.5 ns)
+nothing is out of range, and the fastest node is the enable latch of the
+COILP comparator, which was flipping at 1.4 V/ns (enable falling from 2.0 to
+1.4 V, disable rising) as the comparator ended a conduction near the coil's
+peak. Newton then fails at every step down to 6e-22 s, which points to the
+model's evaluation at that state rather than to stiffness. srcp is only the
+node that ngspice names, since it follows COILN through the source. Not yet
+mended.
 
 Start-up run past its time-out
 ------------------------------
