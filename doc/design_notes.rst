@@ -760,7 +760,8 @@ call of its own, because most of these decks have no supply at the phase
 level and signoff refuses such a deck across corners whose vdd differs. The figures below come from one run of ``scripts/crossings.py`` on
 revision 5d68cf4 with the benches of this entry, two one-thread runs at a
 time, and the driver rows from a rerun of that deck alone. The crossings
-took 22.2 CPU-minutes.
+took 22.2 CPU-minutes. The buck rows predate the damping switch and the ZCD of
+the section on the ZCD release, and were not rerun.
 
 .. list-table::
    :header-rows: 1
