@@ -23,8 +23,8 @@ save v(vout) v(above) i(vbase)
 
 * Bisect on the second decision of a two-cycle run. Values live in
 * variables, since each run starts a new plot. Eight halvings of the
-* 0.75 to 1.25 V range leave a 2 mV bracket.
-set low = 0.75
+* 0.6 to 1.25 V range leave a 2.5 mV bracket.
+set low = 0.6
 set high = 1.25
 set moved_low = 0
 set moved_high = 0
