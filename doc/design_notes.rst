@@ -172,7 +172,7 @@ is the latch's own offset (1.05 mV at its input over a slope of 0.096 V/V),
 0 C stopped with 'timestep too small', so it was not taken.
 
 The setpoint bench bisects on the second decision of a two-cycle run, eight
-halvings of 0.75 to 1.25 V, and caps its step at 2 ns. At a 10 ns cap gear
+halvings of 0.6 to 1.25 V (a 2.5 mV bracket), and caps its step at 2 ns. At a 10 ns cap gear
 integration damps the latch's regeneration: on one mismatch sample the trip
 came out 1.017 V against 1.007 V with a 1 ns cap (1.006 V at 2 ns, 1.005 V at
 5 ns), other samples moved by up to 9 mV, and one sample in 30 stopped with
@@ -180,6 +180,15 @@ came out 1.017 V against 1.007 V with a 1 ns cap (1.006 V at 2 ns, 1.005 V at
 figure. The first decision now comes 100 ns into the run, since nothing moves
 before it, which cut the time points by about 40 %. Figures above from
 before this change were read with the 10 ns cap.
+
+The decision is read 90 ns after PH2 falls (60 ns before). With that change
+the planted fault that shortens R1 by one segment tripped below the first
+search range of 0.75 V at fast, 0 C, and a run that ends in a range error
+does not count as a caught fault, so the search now starts at 0.6 V. The
+fault then trips at 0.698 / 0.695 V (fast), 0.769 / 0.766 V (tt) and
+0.837 / 0.840 V (slow) at 0 / 70 C (``signoff run signoff/core.toml --only
+faults,spec``, revision bd1839e). The trips and sigma in the tables above
+were taken with the 0.75 V start, whose bracket was 2 mV.
 
 Drawn core
 ----------
