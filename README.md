@@ -24,7 +24,7 @@ where the two cross.
 ## Results
 
 The figures below come from one sign-off run of these circuits and benches in
-a fresh clone (`.ci/run`, revision 8e52754), at the corners tt (27 C), slow
+a fresh clone (`.ci/run`, revision bd1839e), at the corners tt (27 C), slow
 (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives), unless a row names
 its own temperatures. The core (set-point and latch) is simulated from its
 extracted layout; every other block is a schematic with a 10 fF floor on
@@ -33,39 +33,38 @@ the reason is in `signoff/pending`.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| mean VOUT, 1.8 V peak, 0.5 mA, 0 / 70 C (vout_low, vout_high) | 0.84 to 1.16 V | 1.010 / 1.019 V | 1.019 / 1.040 V | 0.968 / 0.955 V |
-| mean VOUT, 3.0 V peak, 0.5 mA, 0 / 70 C | 0.84 to 1.16 V | stopped / 1.048 V | stopped / 1.081 V | 0.997 / 0.986 V |
-| efficiency, 1.8 V peak, 0 / 70 C | ≥ 40 % | 54.2 / 56.1 % | 45.8 / 48.2 % | 57.9 / 56.7 % |
-| efficiency, 3.0 V peak, 0 / 70 C | ≥ 40 % | stopped / 39.1 % | stopped / 37.7 % | 36.8 / 36.7 % |
-| ripple, 3.0 V peak, 0 / 70 C | ≤ 80 mV | stopped / 61.7 mV | stopped / 62.8 mV | 65.7 / 68.7 mV |
-| mean VOUT, 2.2 V peak, 1 mA (deliver, deliver_tt) | 0.84 to 1.16 V | 1.021 V | 1.025 V | 0.959 V |
+| mean VOUT, 1.8 V peak, 0.5 mA, 0 / 70 C (vout_low, vout_high) | 0.84 to 1.16 V | 1.007 / 1.018 V | 1.028 / 1.052 V | 0.969 / 0.955 V |
+| mean VOUT, 3.0 V peak, 0.5 mA, 0 / 70 C | 0.84 to 1.16 V | 1.035 / 1.047 V | 1.056 / 1.080 V | 0.999 / 0.986 V |
+| efficiency, 1.8 V peak, 0 / 70 C | ≥ 40 % | 54.8 / 55.7 % | 46.4 / 48.1 % | 57.1 / 56.4 % |
+| efficiency, 3.0 V peak, 0 / 70 C | ≥ 40 % | 38.5 / 38.6 % | 39.6 / 37.5 % | 36.4 / 36.3 % |
+| ripple, 3.0 V peak, 0 / 70 C | ≤ 80 mV | 64.6 / 67.1 mV | 63.7 / 62.7 mV | 67.3 / 69.8 mV |
+| mean VOUT, 2.2 V peak, 1 mA (deliver, deliver_tt) | 0.84 to 1.16 V | 1.013 V | 1.027 V | 0.956 V |
 | rect_ratio, VRECT over peak at 2.0 V, 0.5 mA | ≥ 0.80 | 0.878 | 0.853 | 0.889 |
-| start-up to 0.84 V, 1.8 V peak, 2 kohm | ≤ 150 us | 22.1 us | 27.1 us | 21.2 us |
-| start-up peak | ≤ 1.25 V | 1.023 V | 0.910 V | 0.961 V |
-| cold start to 0.84 V, from 0 V | ≤ 150 us | not reached in 110 us | not reached in 110 us | 77.2 us |
-| cold-start peak | ≤ 1.25 V | | | 0.946 V |
-| test-mode trip against the loop's minimum | ≤ 30 mV | 6.5 mV | 8.7 mV | 7.8 mV |
+| start-up to 0.84 V, 1.8 V peak, 2 kohm | ≤ 150 us | 26.1 us | 29.1 us | 21.2 us |
+| start-up peak | ≤ 1.25 V | 1.019 V | 0.980 V | 0.961 V |
+| cold start to 0.84 V, from 0 V | ≤ 150 us | not reached in 90 us | not reached in 90 us | 78.1 us |
+| cold-start peak | ≤ 1.25 V | | | 0.914 V |
+| test-mode trip against the loop's minimum | ≤ 30 mV | stopped | 7.1 mV | 8.7 mV |
 | control current from VOUT | ≤ 2 uA | 1.37 uA | | |
-| trip sigma, 0 / 70 C (stretch) | ≤ 53.3 mV | 12.6 / 12.0 mV | | |
-| gate stress at 3.0 V peak, 0 / 70 C (project row) | ≤ 3.3 V | stopped / 3.11 V | stopped / 3.22 V | 3.00 / 3.07 V |
-| LS without HS at 3.0 V peak (project row) | 0 | stopped / 0 | stopped / 0 | 0 / 0 |
+| trip sigma, 0 / 70 C (stretch) | ≤ 53.3 mV | 13.4 / 13.7 mV | | |
+| mean VOUT less / plus 3 sigma (goals) | 0.84 / 1.16 V | 0.914 / 1.121 V | | |
+| gate stress at 3.0 V peak, 0 / 70 C (project row) | ≤ 3.3 V | 3.00 / 3.16 V | 3.00 / 3.27 V | 3.00 / 3.27 V |
+| LS without HS at 3.0 V peak (project row) | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| ZCD release error, VRECT 1.55 V, 30 samples for 3 sigma (project rows) | ±5 ns, ±15 ns at 3 sigma | | 1.26 ns; passes at 3 sigma | |
 | logic bench, reset test | 0 | 0, 0 | | |
 
 Each loop figure is taken over at least two whole pulse periods from the loop
 bench, each start-up and cold-start figure from its own bench. "Stopped" marks
-a run that ended with 'timestep too small' before its figure. The drift at
-typical (1.8 V peak, 0 to 70 C) is 9.4 mV. The test-mode figures come from
-that run's waveforms measured by the present bench, which takes TRIP's first
-rise during the ramp; the run itself read 150 to 222 mV, because its bench
-took TRIP while the core still settled from its start. The trip sigma comes
-from 29 samples at 0 C and 30 at 70 C; one sample at 0 C stopped with
-'timestep too small', so the sign-off left the row without a figure.
+a run that ended with 'timestep too small' before its figure; the test-mode
+ramp at tt stopped at 1.96 us. The drift at typical (1.8 V peak, 0 to 70 C) is
+11.3 mV. The trip sigma comes from 30 mismatch samples at each temperature.
 
-The closed loop regulates inside the window at every corner where its run
-reaches its end. Its open problems are efficiency at 3.0 V peak, the cold
-start at tt and slow, loop runs at 3.0 V peak, 0 C that stop with 'timestep
-too small', and CI's time. The design notes record each failure met so far
-with its cause and fix.
+The closed loop regulates inside the window at every corner and amplitude,
+with the mismatch spread too. Its open problems are efficiency at 3.0 V peak,
+where the rectifier's comparators lose about 0.5 mW driving their switches,
+the cold start, the test-mode run at tt that stops, and CI's time. A second
+rectifier design that cuts that loss is kept on the branch rectifier-second.
+The design notes record each failure met so far with its cause and fix.
 
 ## Use
 
@@ -141,23 +140,27 @@ bench on it. It also plants two faults: R1 one segment short in netlist and
 drawing alike (caught by core_trip) and pair strips one unit short in the
 drawing (caught by LVS).
 
-| check (`signoff run signoff/core.toml`, CI run of revision 8e52754) | result |
+| check (`signoff run signoff/core.toml`, CI run of revision bd1839e) | result |
 |---|---|
 | DRC, kit deck | no violation |
 | LVS | 71 devices (parallel fingers merged) and 4 ports match |
 | wiring capacitance, Magic | 2754 fF |
 | planted faults | 2 of 2 caught |
 
-| trip, setpoint bench, no mismatch (`signoff sim` runs of the schematic, CI run for the extraction) | schematic 0 / 70 C | extracted 0 / 70 C |
+| trip, setpoint bench, no mismatch | schematic 0 / 70 C | extracted 0 / 70 C |
 |---|---|---|
-| tt | 1.006 / 1.016 V | 1.004 / 1.021 V |
-| slow | 1.021 / 1.052 V | 1.029 / 1.055 V |
-| fast | 0.967 / 0.952 V | 0.966 / 0.953 V |
+| tt | 1.005 / 1.015 V | 1.005 / 1.015 V |
+| slow | 1.028 / 1.052 V | 1.030 / 1.053 V |
+| fast | 0.966 / 0.952 V | 0.967 / 0.952 V |
 
-The extracted trips lie within 8 mV of the schematic's. Most of the shift
-comes from the wiring of the latch's cross-coupled nodes (about 15 fF each);
-an earlier drawing with about 59 fF on each moved the trip up by as much as
-82 mV at slow, 70 C.
+The extracted trips come from that CI run, the schematic trips from
+`signoff sim signoff/core.toml setpoint --schematic` on the same bench with
+its search started at 0.75 V (a 2 mV bracket, 2.5 mV now). The two agree
+within 2 mV. The bench reads the latch's decision 90 ns after PH2 falls; read
+at 60 ns, as before, the slower extracted latch made the trips differ by up
+to 40 mV at ss with bcs rhigh. An earlier drawing with about 59 fF on each of
+the latch's cross-coupled nodes moved the trip up by as much as 82 mV at
+slow, 70 C.
 
 ## Files
 
