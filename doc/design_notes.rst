@@ -716,6 +716,14 @@ only after the first loop runs. None reached the skip decision in 110 us
 (fast crossed 0.84 V at 77.2 us), so the cold-start bench now stops at 90 us.
 That holds the fast figure and cuts about 18 % of each cold start.
 
+The sign-off run of revision bd1839e took 98 minutes of its 99-minute CI run
+and 714 CPU-minutes. Loop runs took 649 to 976 CPU-s at 1.8 and 2.2 V peak
+and 1484 to 1934 at 3.0 V peak (1020 budgeted), where the two pulse periods
+need 36 to 42 us. Start-ups took 2397 to 3464 CPU-s (1800), cold starts 2836
+to 3944 for their 90 us (3600), test-mode runs up to 1543 (1200), set-point
+samples at most 13 CPU-s (15) and the 31 buck runs 73 CPU-s each. The cold
+starts begin about 30 minutes into the run and end it.
+
 
 Crossed corners
 ---------------
