@@ -138,8 +138,9 @@ findings 16 to 27, and a review of the changed plan findings 28 to 32.
      - 10 fF on every net (one cshunt), a 0.5 ns maximum step wherever the
        rectifier or buck switches, gear integration at reltol 1e-3,
        precharged starts, 1 pF coil pads. The gear setting reads the
-       rectifier charge 5 to 7 % high against a 0.1 ns reference, and some
-       loop runs at 3.0 V peak still stop.
+       rectifier charge 5 to 7 % high against a 0.1 ns reference. In the
+       sign-off run of revision bd1839e every loop run reaches its end; the
+       test-mode ramp at tt still stops.
      - Every loop, start-up, cold-start and test-mode row reaching its end;
        the stopped points are on the pending list.
    * - 17
