@@ -98,17 +98,17 @@ XNL3 LSEN LSENB VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2
 * ZCD enable, from P1 rising in a delivering cycle to the zero crossing or the window end
 * It starts with the high-side pulse because the large ZCD input pair needs most of that
 * pulse to settle its bias. The output stays blanked until the low side is on.
-XPJ1 J1 K VRECT VRECT sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XPJ2 J2 EOW J1 VRECT sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XPJ3 ZEN ZT J2 VRECT sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XNJ1 ZEN K VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNJ2 ZEN EOW VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNJ3 ZEN ZT VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPJ1 J1 K VRECT VRECT sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series NOR stack of three, 4 um so ZEN rises in a few ns
+XPJ2 J2 EOW J1 VRECT sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series NOR stack, matches XPJ1
+XPJ3 ZEN ZT J2 VRECT sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series NOR stack, matches XPJ1
+XNJ1 ZEN K VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, one of three parallel pull-downs
+XNJ2 ZEN EOW VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, one of three parallel pull-downs
+XNJ3 ZEN ZT VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, one of three parallel pull-downs
 
 * damping enable: P1 low and ZCD done
 * P1 drops DEN at the start of every cycle, ahead of the high-side driver.
-XPD1 D1 ZEN VRECT VRECT sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPD2 DEN P1 D1 VRECT sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XND1 DEN ZEN VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPD1 D1 ZEN VRECT VRECT sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series NOR pair, DEN only drives 0.2 pF
+XPD2 DEN P1 D1 VRECT sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series NOR pair, matches XPD1
+XND1 DEN ZEN VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, DEN falls through XND2 at P1
 XND2 DEN P1 VSS VSS sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; fast fall at P1 into 0.2 pF
 .ends

@@ -21,18 +21,18 @@ XDP LXH LSG VRECT VRECT sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd
 
 * damping switch drive
 XSP1 DMX DEN VRECT VRECT sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small, keeps LXH light
-XSP2 DMX LXH VRECT VRECT sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSN1 DMX DEN SN1 VSS sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSN2 SN1 LXH VSS VSS sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSP2 DMX LXH VRECT VRECT sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; NAND input, matches XSP1
+XSN1 DMX DEN SN1 VSS sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series NAND pair, 2 um for the slow LXH edge
+XSN2 SN1 LXH VSS VSS sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series NAND pair, 2 um for the slow LXH edge
 XSP3 DMP DMX VRECT VRECT sg13_hv_pmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; taper 6
-XSN3 DMP DMX VSS VSS sg13_hv_nmos w=6u l=0.6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XSN3 DMP DMX VSS VSS sg13_hv_nmos w=6u l=0.6u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; taper 6, pull-down half the pMOS
 
 * pMOS switch gate
 * DEN drives the pull-up directly, so the pMOS is off one stage after P1, ahead of the high side.
 XSP4 DMPB DEN VRECT VRECT sg13_hv_pmos w=24u l=0.5u ng=2 as=6.36p ad=4.56p ps=37.06u pd=24.76u ; 0.5 pF of switch gate
-XSP5 DMPB DMP VRECT VRECT sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSN4 DMPB DMP SN4 VSS sg13_hv_nmos w=12u l=0.6u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XSN5 SN4 DEN VSS VSS sg13_hv_nmos w=12u l=0.6u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XSP5 DMPB DMP VRECT VRECT sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; NAND input, DEN's pull-up does the fast edge
+XSN4 DMPB DMP SN4 VSS sg13_hv_nmos w=12u l=0.6u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; series pair, turns the 200 um pMOS on within a few ns
+XSN5 SN4 DEN VSS VSS sg13_hv_nmos w=12u l=0.6u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; series pair, matches XSN4
 
 * LX-to-VOUT damping switch
 * The pMOS carries it at low VRECT and the nMOS at high VRECT. The well stays at VRECT,
