@@ -777,7 +777,7 @@ call of its own, because most of these decks have no supply at the phase
 level and signoff refuses such a deck across corners whose vdd differs. The figures below come from one run of ``scripts/crossings.py`` on
 revision 5d68cf4 with the benches of this entry, two one-thread runs at a
 time, and the driver rows from a rerun of that deck alone. The crossings
-took 22.2 CPU-minutes. The buck rows predate the damping switch and the ZCD of
+took 22.2 minutes of ngspice time (its elapsed-time lines, one thread a run). The buck rows predate the damping switch and the ZCD of
 the section on the ZCD release, and were not rerun.
 
 .. list-table::
@@ -935,7 +935,7 @@ corners of ``crossings/crossings.toml`` (VRECT 1.45 V and 2.9 V, VOUT rail
      - ramps VOUT from 0 V (100 mV/us to 0.8 V, then 10 mV/us to 1.2 V) with PH2 running, and reads every decision
 
 The figures below come from a second run of ``scripts/crossings.py`` on
-revision 5d68cf4, on the four start decks alone (2.9 CPU-minutes), and the
+revision 5d68cf4, on the four start decks alone (2.9 minutes of ngspice time), and the
 setpoint bench's trips from the crossing run.
 
 .. list-table::

@@ -46,7 +46,7 @@ BENCHES = {
 ORDER = ["levelshift", "start_levelshift", "start_zcd", "start_latch", "cgcomp", "start_cgcomp", "setpoint",
          "control", "driver", "rectifier", "buck"]
 
-FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\b")
+FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")
 
 
 def revision():
@@ -92,7 +92,7 @@ def read_run(name, corner):
         if line.startswith(("failure:", "warning:", "error:")) or "timestep too small" in line:
             notes.append(line.strip())
             continue
-        if line.startswith("Total elapsed time"):
+        if line.startswith("Total analysis time"):
             cpu += float(line.split("=")[1].split()[0])
             continue
         match = FIGURE.match(line)
