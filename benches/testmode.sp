@@ -46,8 +46,9 @@ xdut coilp srcn vrect lx vout 0 ph1 ph2 test trip postcoilregulator
 set num_threads=1
 set numdgt=15
 save v(vout) v(trip) v(ph1) v(lx)
-* Neither the rectifier nor the buck switches here, so the step may reach 5 ns
-tran 5n 103u 0 5n uic
+* Neither the rectifier nor the buck switches here, but the latch still
+* decides every cycle; at a 5 ns step its flip ran PSP103 to NaN at tt
+tran 2n 103u 0 2n uic
 wrdata $WAVES v(vout) v(trip) v(ph1) v(lx)
 
 * Report the run

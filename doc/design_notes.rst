@@ -697,6 +697,21 @@ first rise from low among the PH1 edges of the ramp (from 2 us). On the
 sign-off run's own test-mode waveforms this gives 6.5 mV at tt and 8.7 mV at
 slow.
 
+Test-mode ramp stop at tt
+-------------------------
+
+The test-mode ramp at tt stopped with 'timestep too small' at 1.96 us (node
+srcp), in the sign-off run of revision bd1839e and again in a ``signoff sim``
+run of revision 67ffdaa. The ramp ran at a 5 ns maximum step, because neither
+the rectifier nor the buck switches in test mode. The latch still decides
+every cycle, and the stop came 70 ns after PH2 fell, where it flips. This is
+the PSP103 NaN of the simulation settings. Fix: the ramp runs at a 2 ns
+maximum step. The same deck then ran its 103 us at tt in 1038 CPU-s (about
+10 CPU-s a simulated us) and gave a trip of 1.0150 V, 7.9 mV above the
+loop's minimum of that run (1.0071 V). A breakpoint every 1 ns for 120 ns
+after each PH2 fall, with the 5 ns step elsewhere, cost more (16 CPU-s a
+simulated us over the first 12 us) and was not taken.
+
 Sign-off time
 -------------
 
@@ -777,8 +792,9 @@ call of its own, because most of these decks have no supply at the phase
 level and signoff refuses such a deck across corners whose vdd differs. The figures below come from one run of ``scripts/crossings.py`` on
 revision 5d68cf4 with the benches of this entry, two one-thread runs at a
 time, and the driver rows from a rerun of that deck alone. The crossings
-took 22.2 minutes of ngspice time (its elapsed-time lines, one thread a run). The buck rows predate the damping switch and the ZCD of
-the section on the ZCD release, and were not rerun.
+took 22.2 minutes of ngspice time (its elapsed-time lines, one thread a run). The buck and driver rows come from a rerun of those two
+benches alone (``scripts/crossings.py buck driver``, revision 67ffdaa, with the
+damping switch and the ZCD of the section on the ZCD release).
 
 .. list-table::
    :header-rows: 1
@@ -833,12 +849,12 @@ the section on the ZCD release, and were not rerun.
      - 2.34 ns
      - 2.89 ns
    * - buck hv_stress_v (≤ 3.3 V)
-     - 2.16 V
      - 2.18 V
-     - 2.50 V
-     - 2.47 V
-     - 2.19 V
-     - 2.29 V
+     - 2.20 V
+     - 2.52 V
+     - 2.49 V
+     - 2.25 V
+     - 2.31 V
    * - buck ls_without_hs (0)
      - 0
      - 0
@@ -847,12 +863,26 @@ the section on the ZCD release, and were not rerun.
      - 0
      - 0
    * - buck delivering cycles (2 of 2)
-     - 1
      - 2
      - 2
      - 2
      - 2
      - 2
+     - 2
+   * - buck ZCD release error (±5 ns at slow, 0 C, 1.55 V)
+     - +10.8 ns
+     - −17.7 ns
+     - −13.5 ns
+     - −9.4 ns
+     - −19.5 ns
+     - −12.3 ns
+   * - buck most negative inductor current
+     - −3.06 mA
+     - −2.88 mA
+     - −3.61 mA
+     - −3.16 mA
+     - −3.68 mA
+     - −3.52 mA
    * - control current (≤ 2 uA)
      - 0.89 uA
      - 1.22 uA
@@ -893,11 +923,14 @@ switched in a skipped cycle. These misses stand:
 - The core draws 1.21 to 1.62 uA at its trip, over the 1.1 uA that the
   set-point and latch budgets add up to. The control bench holds VOUT at the
   corner rail, below the trip, so its figure is lower.
-- At slow_low the buck delivers in only one of its two cycles. The buck bench
-  steps VRECT to 1.45 V at 50 ns, and the level shifters' local rails are
-  still at about 0.5 V at the first delivering cycle (2 us). Until then each
-  shifter reads its input as high, so the hold latch takes the cycle as
-  skipped. This is the start-up failure below, not a steady-state one.
+- The ZCD releases 9 to 20 ns early at every crossing but slow_low, where it
+  is 10.8 ns late. Its budget (5 ns) is held at slow, 0 C, VRECT 1.55 V, the
+  row zcd_error. The offset follows the bias resistor's corner (bcs releases
+  early) and VRECT. An early release leaves the rest of the pulse on the LS
+  body diode. The most negative inductor current (about 3 mA) is the peak of
+  the LX ring as LX passes VOUT, where the damping switch closes, and it
+  decays within about 80 ns (a rerun of the buck deck at ff_wcs_0 with its
+  waves written).
 
 The core rows come from a rerun of the setpoint bench alone
 (``scripts/crossings.py setpoint``, revision 6157569) after the fix below.

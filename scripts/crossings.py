@@ -27,7 +27,7 @@ BENCHES = {
                   [("dc_ratio", 0.86, None), ("cap_current_pct", None, 1.0)]),
     "driver": (CROSSINGS, ["hs_fall_ns", "hs_rise_ns", "ls_rise_ns", "ls_fall_ns"], [("edge_ns", None, 5.0)]),
     "buck": (CROSSINGS, ["hv_stress_v", "ls_without_hs", "hs_pulses", "ls_pulses", "dead_time_ns",
-                         "reverse_current_ua"],
+                         "zcd_error_ns", "reverse_current_ua", "lx_over_vrect_v"],
              [("hv_stress_v", None, 3.3), ("ls_without_hs", None, 0), ("hs_pulses", 2, 2),
               ("run_end_us", 4.999, None)]),
     "control": (CROSSINGS, ["control_ua"], [("control_ua", None, 2.0)]),
