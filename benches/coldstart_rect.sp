@@ -27,6 +27,7 @@ Vpeak_ref peak_ref 0 {coil_peak}
 .control
 set num_threads=1
 save vrect peak_ref coilp coiln @n.xrect.xswitch_p.nsg13_hv_pmos[ids] @n.xrect.xswitch_n.nsg13_hv_pmos[ids]
+save @n.xrect.xswitch_p_b.nsg13_hv_pmos[ids] @n.xrect.xswitch_n_b.nsg13_hv_pmos[ids]
 op
 let level = 0.86*v(peak_ref)
 let stop_level = level + 0.02
@@ -43,10 +44,23 @@ let late = (v(vrect) lt target)
 let up = vecmin(time + late)*1e6
 echo "vrect_up_us = $&up"
 
+* Time the lower levels and keep the last VRECT, for runs that stop short of the target
+let late_1v0 = (v(vrect) lt 1.0)
+let late_1v4 = (v(vrect) lt 1.4)
+let up_1v0 = vecmin(time + late_1v0)*1e6
+let up_1v4 = vecmin(time + late_1v4)*1e6
+let vrect_end = v(vrect)[length(time) - 1]
+echo "vrect_1v0_us = $&up_1v0"
+echo "vrect_1v4_us = $&up_1v4"
+echo "vrect_end_v = $&vrect_end"
+
 * Split the switch currents, positive from the coil into VRECT
 * The model reports the channel current unsigned, so it takes the sign of the drop.
-let into_p = @n.xrect.xswitch_p.nsg13_hv_pmos[ids]*(2*(v(coilp) gt v(vrect)) - 1)
-let into_n = @n.xrect.xswitch_n.nsg13_hv_pmos[ids]*(2*(v(coiln) gt v(vrect)) - 1)
+* Both parts of a side share their drain and source, so their currents add.
+let ids_p = @n.xrect.xswitch_p.nsg13_hv_pmos[ids] + @n.xrect.xswitch_p_b.nsg13_hv_pmos[ids]
+let ids_n = @n.xrect.xswitch_n.nsg13_hv_pmos[ids] + @n.xrect.xswitch_n_b.nsg13_hv_pmos[ids]
+let into_p = ids_p*(2*(v(coilp) gt v(vrect)) - 1)
+let into_n = ids_n*(2*(v(coiln) gt v(vrect)) - 1)
 let forward_p = into_p*(into_p gt 0)
 let forward_n = into_n*(into_n gt 0)
 let reverse_p = -into_p*(into_p lt 0)

@@ -48,7 +48,7 @@ xcontrol above ph1 test skip trip vout 0 control
 set num_threads=1
 set numdgt=15
 save v(vout) v(vrect) v(coilp) v(coiln) i(vsense) v(lx) v(xdut.xbuck.hsg) v(xdut.xbuck.lsg) v(ph1) v(xdut.xrect.gate_p) v(xdut.xrect.gate_n)
-+ v(xdut.xbuck.xpwr.dmp) v(xdut.xbuck.xpwr.dmpb)
++ v(xdut.xbuck.xpwr.dmp) v(xdut.xbuck.xpwr.dmpb) v(xdut.xrect.gate_p_b) v(xdut.xrect.gate_n_b)
 
 * Hold the step at 0.5 ns: larger steps let PSP103 iterates run away on latch nodes
 * The bench script resumes the run until it holds two whole pulse periods.

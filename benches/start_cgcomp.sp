@@ -8,10 +8,11 @@ Vground ground 0 0
 Bcoil wave 0 V=time < 22u ? v(vrect) : max(0, {vrect/0.88}*sin(2*pi*10e6*time))
 Rcoil wave coil 20
 
-xcomp coil supply gate ground cgcomp
+xcomp coil supply gate gate_b ground cgcomp
 
-* one rectifier switch and its well switches
-xswitch coil gate vrect well sg13_hv_pmos w=660u l=0.5u ng=66 as=128.4p ad=125.4p ps=705.7u pd=685.1u
+* both parts of one rectifier switch and the well switches
+xswitch coil gate vrect well sg13_hv_pmos w=300u l=0.5u ng=30 as=60p ad=57p ps=332u pd=311.4u
+xswitch_b coil gate_b vrect well sg13_hv_pmos w=360u l=0.5u ng=36 as=71.4p ad=68.4p ps=394.28u pd=373.68u
 xwell_c well vrect coil well sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xwell_r well coil vrect well sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

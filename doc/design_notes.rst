@@ -684,6 +684,157 @@ faults kept it out of this revision:
   and ngspice's transient fallback dropped the .ic on VRECT. The search now
   ends at such a pass and keeps its best pass, in both versions.
 
+Rectifier switch split
+----------------------
+
+Each side's 660 um switch is split into two parts in one well. The 300 um part
+(xswitch_p, xswitch_n) is always driven by its comparator. The 360 um part
+(xswitch_p_b, xswitch_n_b) is driven exactly like it while VRECT is low and is
+parked with its gate at VRECT once VRECT passes 2.2 to 2.5 V. At 3.0 V peak the
+mean current is small, so the second part's gate charge costs more than its
+lower on-resistance saves. At 2.2 V peak and 1 mA and during the cold start the
+whole 660 um conducts.
+
+The comparator drives the second part through its own driver (88/26 um), whose
+pull-down runs through a 60 um enable device with a static gate. Once that
+device is open, GATE_B is pulled to VRECT and floats there while stage3 is
+high. The first part's driver is scaled to 300 um (72/18 um). The coil-powered
+detector pulls both gates low (xstart_pull and xstart_pull_b, 10 and 12 um),
+and each gate has its own 2 um clamp, so the cold start sees 660 um as before.
+
+The park flag needs no reference. A 0.5/31 um pMOS with its gate on the stack
+node works in strong inversion against a 1/3 um mirror of the stack current,
+and a long inverter turns the result into the enable signal. The pMOS
+overdrive grows with the stack current at the fast corner and shrinks at the
+slow corner, which largely cancels the threshold shift.
+
+.. list-table:: Park level, DC sweep of VRECT with COIL at VRECT
+   :header-rows: 1
+
+   * - Corner
+     - Second part parked above
+     - Flag current a side at 2.9 V
+   * - tt, 27 C
+     - 2.26 V
+     - 0.35 uA
+   * - slow, 0 C
+     - 2.20 V
+     - 0.28 uA
+   * - fast, 70 C
+     - 2.46 V
+     - 0.49 uA
+
+The rectifier has 92 MOS instances (74 before), 9 more a side.
+
+Failures met while building it:
+
+- Loss rose instead of falling. With only the 300 um part conducting at fast,
+  3.0 V peak, the rectifier lost 708 uW at its pins against 679 uW before,
+  although the comparators took 293 uW instead of 496 uW. The drop across the
+  narrower part is about twice as large during conduction (200 mV against
+  90 mV), so the sense node was driven lower and recovered late. The switch
+  turned off about 3.5 ns after COIL crossed VRECT, with up to 10 mA flowing
+  back. Fix: the stack mirror on the sense node (xsense_high), which trimmed the
+  turn-off lead at high VRECT, was removed. The switch now turns off before
+  the current reverses. Moving that mirror onto the split sink, where it would
+  only speed the turn-on edge, gave 535 uW and was not kept.
+- Static current in the first gating. A NOR of stage2 and the raw flag first
+  gated the second driver. The raw flag stops 0.4 to 0.7 V below VRECT, so the
+  NOR's series pMOS stayed partly on and cost about 30 uW at fast, 3.0 V peak.
+  The flag now drives an inverter, and the enable device sits in the driver's
+  pull-down.
+- Flag spread. A pMOS with its gate on the top of the stack (two nMOS Vgs)
+  against a sink from the bias unit parked at 2.13 V at fast and 2.62 V at
+  slow, which does not fit 2.1 to 2.6 V. Taking the gate one Vgs lower and the
+  sink from the stack current cut the spread to 0.26 V.
+
+.. list-table:: Before and after the split (``--samples 0``)
+   :header-rows: 1
+
+   * - Figure
+     - Corner and condition
+     - Before
+     - After
+     - Budget
+   * - Rectifier loss at its pins
+     - fast, 70 C, 3.0 V peak, 0.5 mA
+     - 679.3 uW
+     - 504.6 uW
+     - near 330 uW
+   * - dc_ratio
+     - fast, 70 C, 3.0 V peak, 0.5 mA
+     - 0.924
+     - 0.889
+     -
+   * - well_forward_v
+     - fast, 70 C, 3.0 V peak, 0.5 mA
+     - 0.326 V
+     - 0.205 V
+     - 0.3 V
+   * - Rectifier loss at its pins
+     - tt, 27 C, 3.0 V peak, 0.5 mA
+     - 638.9 uW
+     - 466.6 uW
+     -
+   * - dc_ratio
+     - tt, 27 C, 2.0 V peak, 0.5 mA
+     - 0.878
+     - 0.881
+     - 0.86 (row 0.80)
+   * - dc_ratio
+     - slow, 0 C, 1.8 V peak, 0.5 mA
+     - 0.803
+     - 0.815
+     - 0.86
+   * - dc_ratio
+     - slow, 0 C, 2.2 V peak, 1 mA
+     - 0.847
+     - 0.856
+     -
+   * - well_forward_v
+     - tt, 2.0 V peak and slow, 1.8 V peak
+     - 0.327 and 0.363 V
+     - 0.323 and 0.357 V
+     - 0.3 V
+   * - Comparator supply, drive included
+     - fast, 70 C, VRECT 2.9 V
+     - 93.0 uA
+     - 61.3 uA
+     - 35 uA
+   * - Turn-on delay
+     - fast, 70 C, VRECT 2.9 V
+     - 6.70 ns
+     - 9.07 ns
+     -
+   * - Turn-off delay
+     - slow, 0 C, VRECT 1.45 V
+     - 5.94 ns
+     - 5.56 ns
+     - 2 ns
+   * - VRECT at 1.0 V, 1.4 V and at 150 us (coldstart_rect)
+     - tt, 27 C, 1.8 V peak
+     - 41.1 us, 92.1 us, 1.514 V
+     - 40.9 us, 87.6 us, 1.529 V
+     - no slower than before
+
+Neither version brings VRECT to 0.86 of the peak within the cold-start
+bench's 150 us. The lead kept at high VRECT turns the switch off early, 3.8 ns
+before COIL crosses VRECT in the cgcomp bench at fast, VRECT 2.9 V, which
+lowers the ratio at 3.0 V peak. The loss is still about 175 uW above the
+330 uW that 40 % efficiency needs. Both comparators draw 296 uW at fast,
+3.0 V peak (the rectifier bench's deck with ammeters in their supplies), and
+their tails alone, 19.1 uA each with COIL held at VRECT, account for about
+100 uW of it.
+
+In the closed loop (loop bench, fast, 70 C, 3.0 V peak, 0.5 mA) the efficiency
+was 42.7 % with VRECT at 2.72 V. The window was not settled (12.5 % net
+current into VOUT's capacitor, 2 % allowed), so the figure is provisional. The
+run took 2088 CPU-s for 25 us of loop, 83.5 CPU-s a microsecond, on a
+loaded machine. The first 3 us of the same loop deck, run side by side with
+and without the split, took 181 and 169 s, so the split costs about 7 % more
+CPU in a loop run. The loop passes 40 % there although the rectifier bench's
+loss stays above the 330 uW of the plan's loss table.
+
 Test-mode trip read at the start
 --------------------------------
 

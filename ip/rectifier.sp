@@ -3,8 +3,13 @@
 .subckt rectifier COILP COILN VRECT VSS
 
 * Connect the coil to VRECT
-xswitch_p COILP gate_p VRECT well_p sg13_hv_pmos w=660u l=0.5u ng=66 as=128.4p ad=125.4p ps=705.7u pd=685.1u ; 21 ohm at 1.5 V gate drive, sized for the cold start current
-xswitch_n COILN gate_n VRECT well_n sg13_hv_pmos w=660u l=0.5u ng=66 as=128.4p ad=125.4p ps=705.7u pd=685.1u ; 21 ohm at 1.5 V gate drive, sized for the cold start current
+* Each side is split in two parts in one well. The second part is parked once VRECT
+* passes 2.2 to 2.5 V, where the mean current is small and its gate charge costs more
+* than it saves.
+xswitch_p COILP gate_p VRECT well_p sg13_hv_pmos w=300u l=0.5u ng=30 as=60p ad=57p ps=332u pd=311.4u ; the high VRECT optimum, 260 to 330 um
+xswitch_p_b COILP gate_p_b VRECT well_p sg13_hv_pmos w=360u l=0.5u ng=36 as=71.4p ad=68.4p ps=394.28u pd=373.68u ; restores 660 um, 21 ohm at 1.5 V gate drive, for the cold start and 1 mA
+xswitch_n COILN gate_n VRECT well_n sg13_hv_pmos w=300u l=0.5u ng=30 as=60p ad=57p ps=332u pd=311.4u ; the high VRECT optimum, 260 to 330 um
+xswitch_n_b COILN gate_n_b VRECT well_n sg13_hv_pmos w=360u l=0.5u ng=36 as=71.4p ad=68.4p ps=394.28u pd=373.68u ; restores 660 um, 21 ohm at 1.5 V gate drive, for the cold start and 1 mA
 
 * Bias each well at the higher of COIL and VRECT
 xwell_pc well_p VRECT COILP well_p sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; only charges the well
@@ -21,7 +26,7 @@ xpassive_p COILP COILN VRECT well_p sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=
 xpassive_n COILN COILP VRECT well_n sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; reverse leak 2 uA mean, 7 uA peak at tt
 
 * Control the switches
-xcomp_p COILP VRECT gate_p VSS cgcomp
-xcomp_n COILN VRECT gate_n VSS cgcomp
+xcomp_p COILP VRECT gate_p gate_p_b VSS cgcomp
+xcomp_n COILN VRECT gate_n gate_n_b VSS cgcomp
 
 .ends rectifier

@@ -11,9 +11,11 @@ from postcoil import bench, loop  # noqa: E402
 VECTORS = {"vout": "v(vout)", "vrect": "v(vrect)", "coilp": "v(coilp)", "coiln": "v(coiln)",
            "isense": "i(vsense)", "lx": "v(lx)", "hsg": "v(xdut.xbuck.hsg)", "lsg": "v(xdut.xbuck.lsg)",
            "ph1": "v(ph1)", "gate_p": "v(xdut.xrect.gate_p)", "gate_n": "v(xdut.xrect.gate_n)",
-           "damp_n": "v(xdut.xbuck.xpwr.dmp)", "damp_p": "v(xdut.xbuck.xpwr.dmpb)"}
+           "damp_n": "v(xdut.xbuck.xpwr.dmp)", "damp_p": "v(xdut.xbuck.xpwr.dmpb)",
+           "gate_p_b": "v(xdut.xrect.gate_p_b)", "gate_n_b": "v(xdut.xrect.gate_n_b)"}
 DEVICES = [("hsg", "vrect", "lx"), ("lsg", "0", "lx"),
            ("gate_p", "vrect", "coilp"), ("gate_n", "vrect", "coiln"),
+           ("gate_p_b", "vrect", "coilp"), ("gate_n_b", "vrect", "coiln"),
            ("coiln", "0", "coilp"), ("coilp", "0", "coiln"),
            ("damp_n", "vout", "lx"), ("damp_p", "vout", "lx")]
 SETTLE = 4e-6
