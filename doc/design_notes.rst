@@ -835,6 +835,41 @@ and without the split, took 181 and 169 s, so the split costs about 7 % more
 CPU in a loop run. The loop passes 40 % there although the rectifier bench's
 loss stays above the 330 uW of the plan's loss table.
 
+Cold start, the attempts so far
+-------------------------------
+
+The cold-start rows (VOUT from 0 to 0.84 V into 2 kohm with VRECT and VOUT
+starting at 0 V, 150 us allowed) have a figure only at fast. The rectifier's
+own start from 0 V takes most of the time, so each attempt so far was made
+there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Rectifier start at tt, 1.8 V peak (coldstart_rect)
+     - Whole cold start (coldstart bench)
+   * - Coil-powered detector and gate clamp on the 660 um switches (first cut)
+     - 0.86 of the peak in 91 us, with a 1 ns step and no 10 fF floor
+     - VOUT 0.81 V at 110 us (tt)
+   * - 300 um run switch and a 660 um start switch on the detector alone (branch rectifier-trial)
+     - stalled at VRECT 0.956 V
+     - not run
+   * - Start switch following the run switch below the starved level (branch rectifier-second)
+     - 0.86 of the peak in 101.1 us; slow not reached in 150 us
+     - not run
+   * - Switch split of this revision
+     - 1.0 V at 40.9 us, 1.4 V at 87.6 us, 1.529 V at 150 us (1.514 V before the split, same bench); 0.86 of the peak (1.548 V) not reached
+     - sign-off run
+
+In coldstart_rect VRECT reaches 1.0 V in about 41 us and needs another 47 to
+51 us for the next 0.4 V. Why the rise slows above 1 V was not studied. The cold-start
+bench ends at 90 us, where the sign-off run of revision bd1839e found 78.1 us
+at fast and no crossing at tt and slow. A run long enough for tt and slow
+would cost about 40 CPU-s a simulated microsecond for well over 90 us, and the
+cold starts already end the sign-off run, so the rows stay on the pending list
+with the fast figure.
+
 Test-mode trip read at the start
 --------------------------------
 
