@@ -835,6 +835,11 @@ and without the split, took 181 and 169 s, so the split costs about 7 % more
 CPU in a loop run. The loop passes 40 % there although the rectifier bench's
 loss stays above the 330 uW of the plan's loss table.
 
+In the sign-off run of revision 9d68a6d the efficiency is 42.4 to 46.5 % at
+3.0 V peak and 49.6 to 58.4 % at 1.8 V peak (46.4 % at slow, 0 C, 1.8 V peak
+before the split), and every loop, start-up, cold-start and test-mode run
+reaches its end.
+
 Cold start, the attempts so far
 -------------------------------
 
@@ -924,6 +929,14 @@ need 36 to 42 us. Start-ups took 2397 to 3464 CPU-s (1800), cold starts 2836
 to 3944 for their 90 us (3600), test-mode runs up to 1543 (1200), set-point
 samples at most 13 CPU-s (15) and the 31 buck runs 73 CPU-s each. The cold
 starts begin about 30 minutes into the run and end it.
+
+The sign-off run of revision 9d68a6d, with the switch split and the 2 ns
+test-mode ramp, took 91 minutes of its 92-minute CI run and 684 CPU-minutes.
+Loop runs took 617 to 964 CPU-s at 1.8 and 2.2 V peak and 1375 to 1944 at
+3.0 V peak (1020 budgeted), start-ups 2254 to 3092 (1800), cold starts 2528
+to 3371 for their 90 us (3600), test-mode runs 1409 to 1479 (1200), set-point
+samples at most 14 CPU-s (15) and the 31 buck runs 78 CPU-s each. The cold
+starts began 30 minutes into the run and the last test-mode run ended it.
 
 
 Crossed corners

@@ -138,11 +138,12 @@ findings 16 to 27, and a review of the changed plan findings 28 to 32.
      - 10 fF on every net (one cshunt), a 0.5 ns maximum step wherever the
        rectifier or buck switches, gear integration at reltol 1e-3,
        precharged starts, 1 pF coil pads. The gear setting reads the
-       rectifier charge 5 to 7 % high against a 0.1 ns reference. In the
-       sign-off run of revision bd1839e every loop run reaches its end; the
-       test-mode ramp at tt still stops.
-     - Every loop, start-up, cold-start and test-mode row reaching its end;
-       the stopped points are on the pending list.
+       rectifier charge 5 to 7 % high against a 0.1 ns reference. The
+       test-mode ramp, where nothing switches but the latch, runs at a 2 ns
+       step since it stopped at tt with 5 ns. In the sign-off run of revision
+       9d68a6d every loop, start-up, cold-start and test-mode run reaches its
+       end.
+     - Every loop, start-up, cold-start and test-mode row reaching its end.
    * - 17
      - At a 10 ns step the rectifier skipped 24 of 41 half cycles, which it
        does not do in continuous time.
@@ -153,20 +154,20 @@ findings 16 to 27, and a review of the changed plan findings 28 to 32.
      - Efficiency at 3.0 V peak, fast, 70 C was about 34.6 %, because the
        comparators' 10 MHz drive of the 660 um switches cost 526 uW.
      - Serious
-     - Open. A second repair (gate held 1.6 V below VRECT, 300 um run
-       switches, 660 um start switches on their own driver) cut the
-       rectifier loss at fast, 3.0 V peak from 679 to 411 uW and lifted the
-       loop's efficiency at slow, 1.8 V peak from 46 to 59 %, but added 37 %
-       to the loop's CPU and stopped the loop at fast, 3.0 V peak, so it is
-       kept on the branch rectifier-second (design notes).
+     - Each switch is split into a 300 um part, always driven, and a 360 um
+       part in the same well that is parked above VRECT 2.2 to 2.5 V. The
+       rectifier's loss at fast, 3.0 V peak fell from 679 to 505 uW, and the
+       sign-off run of revision 9d68a6d gives 42.4 to 46.5 % at 3.0 V peak.
+       Two earlier repairs are on the branches rectifier-trial and
+       rectifier-second (design notes).
      - Row efficiency at 3.0 V peak, every corner, 0 and 70 C.
    * - 19
      - The rectifier bench's tank started at 0 A, so a decaying DC current
        overstated its loss by 84 to 212 uW.
      - Minor
      - The rectifier bench measures the loss at the rectifier's pins
-       (679 uW at fast, 70 C, 3.0 V peak, 0.5 mA; 410.7 uW with the second
-       repair on the branch rectifier-second).
+       (679 uW at fast, 70 C, 3.0 V peak, 0.5 mA before the switch split,
+       505 uW with it).
      - The rectifier bench's loss figure.
    * - 20
      - The set-point tripped from 0.843 V (ff, 70 C) to 1.128 V (ss, 0 C)
@@ -205,17 +206,19 @@ findings 16 to 27, and a review of the changed plan findings 28 to 32.
    * - 24
      - The switch wells dipped 0.37 V below VRECT at each turn-on.
      - Minor
-     - Open in the netlists (0.326 V at fast, 3.0 V peak). The second repair
-       on the branch rectifier-second ties the wells through gated devices
-       (0.261 V fast, 0.191 V tt, 0.212 V slow). The rectifier bench prints
-       the forward bias.
+     - Open in the netlists. With the switch split the rectifier bench gives
+       0.205 V at fast, 3.0 V peak (a signoff sim run), and at 2.0 V peak 0.298 V (fast), 0.323 V
+       (tt) and 0.348 V (slow) in the sign-off run of revision 9d68a6d. The
+       second repair on the branch rectifier-second ties the wells through
+       gated devices (0.261 V fast, 0.191 V tt, 0.212 V slow).
      - The rectifier bench's well forward-bias figure.
    * - 25
      - make typ stopped, the buck bench lacked a parameter, notes disagreed
        with netlists, sizing reasons were missing and CI built the logic
        twice.
      - Minor
-     - The loop runs to its end, so make typ prints its table; the buck bench
+     - The loop runs to its end, so make typ prints its table (it exits 1
+       while a row it runs misses); the buck bench
        sets its own VRECT; sizing comments beside every device; CI builds
        once. The bench drivers stay in scripts/.
      - make typ; signoff sim on each bench.
@@ -244,10 +247,12 @@ findings 16 to 27, and a review of the changed plan findings 28 to 32.
    * - 29
      - With 300 um run switches alone the cold start takes about 190 us.
      - Serious
-     - Open. The second repair (branch rectifier-second) has a 660 um start
-       switch a side on its own driver, released 1.3 ns after the run switch,
-       and no longer stalls; the rectifier alone reached 0.86 of the peak in
-       101.1 us at tt (coldstart_rect), and slow did not in 150 us.
+     - Open. The switch split keeps the whole 660 um a side in the cold
+       start, driven by the coil-powered detector. The rectifier alone
+       (coldstart_rect, tt) reaches 1.4 V in 87.6 us but not 0.86 of the peak
+       in 150 us; the whole cold start reaches 0.84 V at fast in 77.1 us and
+       not at tt and slow in the bench's 90 us. The four attempts are in the
+       design notes.
      - Rows cold_start and cold_start_peak.
    * - 30
      - The ZCD's mismatch (about 27 ns at 3 sigma) and an nMOS damping switch

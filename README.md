@@ -24,7 +24,7 @@ where the two cross.
 ## Results
 
 The figures below come from one sign-off run of these circuits and benches in
-a fresh clone (`.ci/run`, revision bd1839e), at the corners tt (27 C), slow
+a fresh clone (`.ci/run`, revision 9d68a6d), at the corners tt (27 C), slow
 (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives), unless a row names
 its own temperatures. The core (set-point and latch) is simulated from its
 extracted layout; every other block is a schematic with a 10 fF floor on
@@ -33,38 +33,41 @@ the reason is in `signoff/pending`.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| mean VOUT, 1.8 V peak, 0.5 mA, 0 / 70 C (vout_low, vout_high) | 0.84 to 1.16 V | 1.007 / 1.018 V | 1.028 / 1.052 V | 0.969 / 0.955 V |
-| mean VOUT, 3.0 V peak, 0.5 mA, 0 / 70 C | 0.84 to 1.16 V | 1.035 / 1.047 V | 1.056 / 1.080 V | 0.999 / 0.986 V |
-| efficiency, 1.8 V peak, 0 / 70 C | ≥ 40 % | 54.8 / 55.7 % | 46.4 / 48.1 % | 57.1 / 56.4 % |
-| efficiency, 3.0 V peak, 0 / 70 C | ≥ 40 % | 38.5 / 38.6 % | 39.6 / 37.5 % | 36.4 / 36.3 % |
-| ripple, 3.0 V peak, 0 / 70 C | ≤ 80 mV | 64.6 / 67.1 mV | 63.7 / 62.7 mV | 67.3 / 69.8 mV |
-| mean VOUT, 2.2 V peak, 1 mA (deliver, deliver_tt) | 0.84 to 1.16 V | 1.013 V | 1.027 V | 0.956 V |
-| rect_ratio, VRECT over peak at 2.0 V, 0.5 mA | ≥ 0.80 | 0.878 | 0.853 | 0.889 |
-| start-up to 0.84 V, 1.8 V peak, 2 kohm | ≤ 150 us | 26.1 us | 29.1 us | 21.2 us |
-| start-up peak | ≤ 1.25 V | 1.019 V | 0.980 V | 0.961 V |
-| cold start to 0.84 V, from 0 V | ≤ 150 us | not reached in 90 us | not reached in 90 us | 78.1 us |
-| cold-start peak | ≤ 1.25 V | | | 0.914 V |
-| test-mode trip against the loop's minimum | ≤ 30 mV | stopped | 7.1 mV | 8.7 mV |
+| mean VOUT, 1.8 V peak, 0.5 mA, 0 / 70 C (vout_low, vout_high) | 0.84 to 1.16 V | 1.005 / 1.017 V | 1.029 / 1.052 V | 0.970 / 0.955 V |
+| mean VOUT, 3.0 V peak, 0.5 mA, 0 / 70 C | 0.84 to 1.16 V | 1.032 / 1.045 V | 1.054 / 1.079 V | 0.995 / 0.983 V |
+| efficiency, 1.8 V peak, 0 / 70 C | ≥ 40 % | 58.3 / 58.4 % | 49.6 / 52.0 % | 58.3 / 57.8 % |
+| efficiency, 3.0 V peak, 0 / 70 C | ≥ 40 % | 44.5 / 45.0 % | 45.7 / 46.5 % | 42.4 / 42.7 % |
+| ripple, 3.0 V peak, 0 / 70 C | ≤ 80 mV | 59.5 / 61.2 mV | 59.8 / 60.3 mV | 61.1 / 66.1 mV |
+| mean VOUT, 2.2 V peak, 1 mA (deliver, deliver_tt) | 0.84 to 1.16 V | 1.013 V | 1.028 V | 0.956 V |
+| rect_ratio, VRECT over peak at 2.0 V, 0.5 mA | ≥ 0.80 | 0.882 | 0.862 | 0.885 |
+| start-up to 0.84 V, 1.8 V peak, 2 kohm | ≤ 150 us | 25.1 us | 28.1 us | 22.1 us |
+| start-up peak | ≤ 1.25 V | 1.019 V | 0.994 V | 0.960 V |
+| cold start to 0.84 V, from 0 V | ≤ 150 us | not reached in 90 us (0.78 V) | not reached in 90 us (0 V) | 77.1 us |
+| cold-start peak | ≤ 1.25 V | | | 0.921 V |
+| test-mode trip against the loop's minimum | ≤ 30 mV | 7.9 mV | 11.2 mV | 8.8 mV |
 | control current from VOUT | ≤ 2 uA | 1.37 uA | | |
 | trip sigma, 0 / 70 C (stretch) | ≤ 53.3 mV | 13.4 / 13.7 mV | | |
-| mean VOUT less / plus 3 sigma (goals) | 0.84 / 1.16 V | 0.914 / 1.121 V | | |
-| gate stress at 3.0 V peak, 0 / 70 C (project row) | ≤ 3.3 V | 3.00 / 3.16 V | 3.00 / 3.27 V | 3.00 / 3.27 V |
+| mean VOUT less / plus 3 sigma (goals) | 0.84 / 1.16 V | 0.913 / 1.120 V | | |
+| gate stress at 3.0 V peak, 0 / 70 C (project row) | ≤ 3.3 V | 3.00 / 3.15 V | 3.00 / 3.26 V | 3.00 / 3.21 V |
 | LS without HS at 3.0 V peak (project row) | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | ZCD release error, VRECT 1.55 V, 30 samples for 3 sigma (project rows) | ±5 ns, ±15 ns at 3 sigma | | 1.26 ns; passes at 3 sigma | |
+| net capacitor current over the loop's window (project rows) | ≤ 2 % of the load | 8.8 to 21.9 % | 19.1 to 30.1 % | 12.5 to 26.8 % |
 | logic bench, reset test | 0 | 0, 0 | | |
 
 Each loop figure is taken over at least two whole pulse periods from the loop
-bench, each start-up and cold-start figure from its own bench. "Stopped" marks
-a run that ended with 'timestep too small' before its figure; the test-mode
-ramp at tt stopped at 1.96 us. The drift at typical (1.8 V peak, 0 to 70 C) is
-11.3 mV. The trip sigma comes from 30 mismatch samples at each temperature.
+bench, each start-up and cold-start figure from its own bench. The drift at
+typical (1.8 V peak, 0 to 70 C) is 11.9 mV. The trip sigma comes from 30
+mismatch samples at each temperature.
 
 The closed loop regulates inside the window at every corner and amplitude,
-with the mismatch spread too. Its open problems are efficiency at 3.0 V peak,
-where the rectifier's comparators lose about 0.5 mW driving their switches,
-the cold start, the test-mode run at tt that stops, and CI's time. A second
-rectifier design that cuts that loss is kept on the branch rectifier-second.
-The design notes record each failure met so far with its cause and fix.
+with the mismatch spread too, and meets 40 % efficiency at both amplitudes.
+At high VRECT only 300 um of each rectifier switch is driven, which cut the
+rectifier's loss at fast, 3.0 V peak from 679 to 505 uW (rectifier bench,
+`signoff sim` runs outside CI, schematic). The open problems are
+the cold start at tt and slow, which the bench's 90 us cannot show, the
+capacitors' net current over the loop's short window, and CI's time (92
+minutes against the plan's 90). The design notes record each failure met so
+far with its cause and fix.
 
 ## Use
 
@@ -140,7 +143,7 @@ bench on it. It also plants two faults: R1 one segment short in netlist and
 drawing alike (caught by core_trip) and pair strips one unit short in the
 drawing (caught by LVS).
 
-| check (`signoff run signoff/core.toml`, CI run of revision bd1839e) | result |
+| check (`signoff run signoff/core.toml`, CI run of revision 9d68a6d) | result |
 |---|---|
 | DRC, kit deck | no violation |
 | LVS | 71 devices (parallel fingers merged) and 4 ports match |
