@@ -991,7 +991,9 @@ call of its own, because most of these decks have no supply at the phase
 level and signoff refuses such a deck across corners whose vdd differs. The figures below come from one run of ``scripts/crossings.py`` on
 revision 5d68cf4 with the benches of this entry, two one-thread runs at a
 time, and the driver rows from a rerun of that deck alone. The crossings
-took 22.2 minutes of ngspice time (its elapsed-time lines, one thread a run). The buck and driver rows come from a rerun of those two
+took 22.2 minutes of ngspice time (its elapsed-time lines, one thread a run). The comparator and rectifier rows come from a rerun of
+those benches after the switch split (``scripts/crossings.py cgcomp rectifier
+start_cgcomp``, revision 7e2dc94). The buck and driver rows come from a rerun of those two
 benches alone (``scripts/crossings.py buck driver``, revision 67ffdaa, with the
 damping switch and the ZCD of the section on the ZCD release).
 
@@ -1020,26 +1022,26 @@ damping switch and the ZCD of the section on the ZCD release).
      - 0.154 uA
      - 0.144 uA
    * - cgcomp turn-off delay (≤ 2 ns)
-     - 5.94 ns
-     - 2.26 ns
-     - 2.37 ns
-     - 2.32 ns
-     - 2.32 ns
-     - 2.87 ns
+     - 5.56 ns
+     - 1.07 ns
+     - 1.54 ns
+     - 1.27 ns
+     - 0.95 ns
+     - 1.11 ns
    * - cgcomp supply current
-     - 28.9 uA
-     - 39.6 uA
-     - 40.2 uA
-     - 41.7 uA
-     - 43.9 uA
-     - 45.1 uA
+     - 29.4 uA
+     - 39.7 uA
+     - 40.6 uA
+     - 41.9 uA
+     - 44.2 uA
+     - 45.3 uA
    * - rectifier dc_ratio (≥ 0.86)
-     - 0.803
-     - 0.869
-     - 0.875
-     - 0.866
-     - 0.883
+     - 0.815
+     - 0.871
+     - 0.879
      - 0.870
+     - 0.887
+     - 0.875
    * - driver edge, slowest of four, 10 to 90 % (≤ 5 ns)
      - 4.10 ns
      - 3.50 ns
@@ -1113,11 +1115,12 @@ The core's trip stays inside its window at every crossing, the level
 shifters and the drivers meet their budgets at each of them, and LS never
 switched in a skipped cycle. These misses stand:
 
-- The comparator turns its switch off late at every crossing, and 5.94 ns
-  late at slow_low, which is the budget's own point (slow, 0 C, VRECT 1.45 V).
-  Its supply current is already 40 to 45 uA at VRECT 1.75 V, above the 35 uA
-  that its budget allows at fast, 3.0 V peak (a point not run here).
-- The rectifier reaches only 0.803 of the peak at slow_low (1.8 V peak). The
+- The comparator turns its switch off 5.56 ns late at slow_low, which is the
+  budget's own point (slow, 0 C, VRECT 1.45 V), and 0.95 to 1.54 ns late at
+  the other crossings. Its supply current is 40 to 45 uA at VRECT 1.75 V,
+  above the 35 uA that its budget allows at fast, 3.0 V peak (a point not run
+  here).
+- The rectifier reaches only 0.815 of the peak at slow_low (1.8 V peak). The
   specification's 0.80 holds at 2.0 V peak, the plan's 0.86 does not.
 - The core draws 1.21 to 1.62 uA at its trip, over the 1.1 uA that the
   set-point and latch budgets add up to. The control bench holds VOUT at the
@@ -1189,11 +1192,11 @@ setpoint bench's trips from the crossing run.
      - 0.013 uA
      - 0.522 uA
    * - cgcomp, tail reached (the cgcomp bench's operating point)
-     - 9.19 uA (9.19 uA)
-     - 22.9 uA
+     - 9.10 uA (9.10 uA)
+     - 19.1 uA
    * - cgcomp, switch on time a coil period, first three periods
-     - 9.2 ns
-     - 12.0 ns
+     - 9.1 ns
+     - 2.7 ns (the deck's floor is 5 ns)
    * - ZCD, current with EN high
      - 15.3 uA
      - 77.3 uA
@@ -1209,6 +1212,17 @@ setpoint bench's trips from the crossing run.
    * - latch, VOUT at the first high decision (setpoint bench trip)
      - 1.030 V (1.029 V)
      - 0.949 V (0.953 V)
+
+The comparator's rows come from a rerun of its deck after the switch split
+(revision 7e2dc94), the others from the run named above. At fast, VRECT 2.9 V the second switch part
+is parked and the first part is on for only 2.7 ns a period (12.0 ns before
+the split), so the deck reports that the comparator does not turn the switch
+on. The cgcomp bench at that point turns the switch on 9.1 ns after COIL
+crosses VRECT and off 3.8 ns before it crosses back, out of the 16 ns or so
+for which COIL exceeds VRECT in that deck. The
+rectifier bench (0.889 of the peak at fast, 3.0 V peak) and the closed loop at
+3.0 V peak still work, so this was not mended. A faster turn-on at high VRECT
+would raise VRECT there.
 
 Every block starts, and ABOVE stays low on the whole ramp below the trip. The
 level shifter reads a low input as high until VRECT reaches about 1.18 V at
