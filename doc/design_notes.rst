@@ -1043,12 +1043,12 @@ damping switch and the ZCD of the section on the ZCD release).
      - 0.887
      - 0.875
    * - driver edge, slowest of four, 10 to 90 % (≤ 5 ns)
-     - 4.10 ns
-     - 3.50 ns
+     - 4.09 ns
+     - 3.47 ns
      - 2.78 ns
-     - 3.41 ns
+     - 3.37 ns
      - 2.34 ns
-     - 2.89 ns
+     - 2.91 ns
    * - buck hv_stress_v (≤ 3.3 V)
      - 2.18 V
      - 2.20 V
