@@ -420,7 +420,7 @@ VRECT 1.55 V, 30 samples). Failures met on the way:
   at 2.8 V, where LX fell onto the low-side diode and the high side saw 3.57 V
   gate to drain. The width offset grows with the bias current (8.5 mV at 5 uA,
   22 mV at 57 uA) while the delay it covers shrinks as VRECT rises. An rppd of
-  about 0.7 kohm in the reference source takes back part of that lead.
+  about 0.7 kohm in the reference source takes back part of that early margin.
 - The large pair released falsely at LS turn-on, because the gate charge
   drawn through XNA dips VG by about 75 mV. A capacitor on VG made it worse.
   A long nMOS (0.5/4 um) in the LSG sense inverter keeps the output blanked
@@ -735,7 +735,7 @@ Failures met while building it:
   90 mV), so the sense node was driven lower and recovered late. The switch
   turned off about 3.5 ns after COIL crossed VRECT, with up to 10 mA flowing
   back. Fix: the stack mirror on the sense node (xsense_high), which trimmed the
-  turn-off lead at high VRECT, was removed. The switch now turns off before
+  early turn-off margin at high VRECT, was removed. The switch now turns off before
   the current reverses. Moving that mirror onto the split sink, where it would
   only speed the turn-on edge, gave 535 uW and was not kept.
 - Static current in the first gating. A NOR of stage2 and the raw flag first
@@ -818,7 +818,7 @@ Failures met while building it:
      - no slower than before
 
 Neither version brings VRECT to 0.86 of the peak within the cold-start
-bench's 150 us. The lead kept at high VRECT turns the switch off early, 3.8 ns
+bench's 150 us. The early margin kept at high VRECT turns the switch off early, 3.8 ns
 before COIL crosses VRECT in the cgcomp bench at fast, VRECT 2.9 V, which
 lowers the ratio at 3.0 V peak. The loss is still about 175 uW above the
 330 uW that 40 % efficiency needs. Both comparators draw 296 uW at fast,

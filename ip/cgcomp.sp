@@ -15,8 +15,8 @@ xbias_cap bias VSS cap_cmim w=6u l=6u ; holds the mirror gate against drain kick
 
 * Compare COIL with VRECT
 * While the switch is on, the split sink is off, so sense rises before COIL reaches
-* VRECT. The lead is not trimmed at high VRECT, because there only the 300 um part
-* conducts and its larger drop needs the whole lead to turn off before the current reverses.
+* VRECT. That early margin is not trimmed at high VRECT, because there only the 300 um part
+* conducts and its larger drop needs the whole margin to turn off before the current reverses.
 xfollow follow follow COIL COIL sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gm/ID 7 at 5 uA, kept small for the sense node
 xfollow_sink follow bias VSS VSS sg13_hv_nmos w=7u l=1u as=2.38p ad=2.38p ps=14.68u pd=14.68u ; 7 units, drawn from COIL only
 xsense sense follow VRECT VRECT sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches xfollow

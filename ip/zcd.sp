@@ -19,7 +19,7 @@ XNG VG ENB VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68
 
 * common-gate input stage, source on LX
 * XNA is drawn 21 % narrower than XNB so it trips below zero, ahead of the release delay.
-* XRB takes back part of that lead as the bias and the gate speed rise with VRECT.
+* XRB takes back part of that early margin as the bias and the gate speed rise with VRECT.
 XPA OA PB VRECT VRECT sg13_hv_pmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=22.04u pd=8.76u ; matches XPB
 XNA OA VG LX VSS sg13_hv_nmos w=28u l=4.2u ng=2 as=9.52p ad=5.32p ps=29.36u pd=14.76u ; 118 um2, 21 % narrower than XNB
 XNAR OA LSGB VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds OA low until LS is on
