@@ -3,6 +3,7 @@
 import os
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 from postcoil.waves import read_wrdata
@@ -169,3 +170,11 @@ def rectifier_level(folder, sink_a):
     """
     text = run(render("benches/rectifier.sp", {"load_ma": f"{sink_a * 1e3:.5f}"}, {}), folder, "rectifier_level")
     return figure(text, "dc_ratio") * condition("coil_peak"), figure(text, "cap_current_pct")
+
+
+def main(name, body):
+    """Run a bench's main; a failed run ends in one line that says why, with exit 1."""
+    try:
+        body()
+    except (BenchError, ValueError, OSError) as error:
+        sys.exit(f"{name}: failed: {error}")

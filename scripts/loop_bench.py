@@ -77,4 +77,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    bench.main("loop", main)

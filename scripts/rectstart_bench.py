@@ -45,4 +45,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    bench.main("rectstart", main)

@@ -9,11 +9,13 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # CPU budget of one run of each bench, in CPU-s
 BUDGET = {
-    "loop": 17 * 60,
-    "testmode": 20 * 60,
+    "loop": 12 * 60,
+    "testmode": 15 * 60,
     "startup": 30 * 60,
-    "coldstart": 60 * 60,
-    "rectifier": 3 * 60,
+    "coldstart": 40 * 60,
+    "rectifier": 60,
+    "rectstart": 10 * 60,
+    "buck": 60,
     "control": 60,
     "setpoint": 15,
     "logic": 10 * 60,

@@ -17,7 +17,7 @@ STEP = 1e-6
 # Deck, first look, end and figure names of each bench
 BENCHES = {
     "startup": ("benches/startup.sp", 15e-6, 60e-6, "startup_us", "vrect_unloaded_v"),
-    "cold": ("benches/coldstart.sp", 40e-6, 90e-6, "cold_start_us", None),
+    "cold": ("benches/coldstart.sp", 40e-6, 150e-6, "cold_start_us", None),
 }
 
 
@@ -56,4 +56,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    bench.main(sys.argv[1] if len(sys.argv) > 1 else "startup", main)
