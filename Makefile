@@ -5,7 +5,7 @@ SEED ?= 7
 CORNER ?= slow
 BENCHES ?=
 
-.PHONY: all build test unit typ corners crossings testmode sweeps logic layout model datasheet clean
+.PHONY: all build test unit typ corners crossings rectstart testmode sweeps logic layout model datasheet clean
 
 all: build layout
 
@@ -28,6 +28,9 @@ corners: build layout
 
 crossings: build layout
 	$(PYTHON) scripts/crossings.py $(BENCHES)
+
+rectstart:
+	$(PYTHON) scripts/rectstart_sweep.py
 
 testmode: build layout
 	$(PYTHON) scripts/simulate.py testmode --corner $(CORNER) --out testmode
