@@ -366,8 +366,109 @@ COILP comparator, which was flipping at 1.4 V/ns (enable falling from 2.0 to
 1.4 V, disable rising) as the comparator ended a conduction near the coil's
 peak. Newton then fails at every step down to 6e-22 s, which points to the
 model's evaluation at that state rather than to stiffness. srcp is only the
-node that ngspice names, since it follows COILN through the source. Not yet
-mended.
+node that ngspice names, since it follows COILN through the source.
+
+The loop at tt, 27 C, 3.0 V peak, 0.5 mA stopped the same way at 4.3291 us
+(node srcp, revision 3418206). It was rerun by hand with every node saved from
+4.1 us and ``set ngdebug``, and stopped at the same time. ngspice then reports
+only that srcp is NaN, because the NaN fills the whole solution and srcp
+comes first. The buck was idle (PH2 high, both switches off) and the second
+switch parts were parked. The COILP comparator had turned its switch on near
+the coil's peak with COILP only 0.2 V above VRECT (2.743 V). With so little
+overdrive, sense stays near 1.05 V through the conduction, above the
+threshold of xreset_a, so the enable latch is reset while the switch
+conducts, and xforce then turns the switch off. Over the last accepted steps
+enable fell from 2.53 to 1.71 V and sense rose from 1.04 to 1.19 V, while the
+step grew from 0.11 to 0.44 ns, and the next step failed. The two earlier
+peaks in the saved window passed the same reset with steps of at most
+0.23 ns once enable was below 1.9 V.
+
+Sense and enable form a positive-feedback loop (sense drives enable through
+xreset_a, enable drives sense through xforce), and each node carried only
+about 18 fF (the 10 fF floor and the gates on it). The loop's gain over one
+0.5 ns gear step was worked out from the devices' gm at the node voltages of
+an earlier reset in the same run (an operating point with the terminals held)
+against each node's companion conductance of 1.5 C/h. Where the gain exceeds 1, the
+Newton matrix of the step passes through singular on the way, and the
+iterates run away.
+
+.. list-table::
+   :header-rows: 1
+
+   * - enable (V)
+     - sense (V)
+     - Gain, 18 fF on enable (before)
+     - Gain, 56 fF on enable (fixed)
+   * - 2.05
+     - 1.08
+     - 0.12
+     - 0.05
+   * - 1.77
+     - 1.16
+     - 0.58
+     - 0.20
+   * - 1.45
+     - 1.33
+     - 1.27
+     - 0.43
+   * - 1.22
+     - 1.47
+     - 1.65
+     - 0.56
+   * - 0.85
+     - 1.72
+     - 1.24
+     - 0.48
+   * - 0.50
+     - 2.01
+     - 0.12
+     - 0.07
+
+Fix: each comparator has a 38 fF cap_cmim (5 x 5 um, xenable_cap) from
+enable to VSS. A longer xforce also lowers the gain, but it weakens the hold
+on sense at low VRECT (4.5 uA at l = 2 um against 20 uA now, VRECT 1.45 V,
+tt), so it was not tried in the loop.
+
+The capacitor slows the reset, so at high VRECT the switch turns off later.
+In the loop at 3.0 V peak it conducts for 4.7 ns a peak instead of 3.0 ns. The
+cgcomp bench at tt gives a turn-off delay of -0.74 ns instead of -3.26 ns at
+VRECT 2.9 V (supply 60.5 uA instead of 58.0 uA) and 3.66 ns instead of
+3.68 ns at 1.45 V. The loop runs with the capacitor (``signoff sim ... loop
+--corner tt``, 0.5 mA, CPU from the run list):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Mean VOUT
+     - Efficiency
+     - Ripple
+     - Gate stress
+     - Loop run
+   * - 27 C, 3.0 V peak
+     - 1.043 V
+     - 44.1 %
+     - 62.8 mV
+     - 3.00 V
+     - 23 us, 1331 CPU-s (without the capacitor: stopped at 4.33 us, 315 CPU-s)
+   * - 0 C, 3.0 V peak
+     - 1.032 V (1.032 V without)
+     - 43.8 % (44.5 % without)
+     - 59.6 mV (59.5 mV without)
+     - 3.00 V (3.00 V without)
+     - 24 us, 1360 CPU-s
+   * - 27 C, 1.8 V peak
+     - 1.012 V (1.012 V without)
+     - 59.3 % (59.1 % without)
+     - 10.3 mV (10.3 mV without)
+     - 2.26 V (2.26 V without)
+     - 10 us, 410 CPU-s (450 CPU-s without)
+
+The figures without the capacitor at 0 C are those of the sign-off run of
+revision 9d68a6d, whose netlists are the same, and at 1.8 V peak those of a
+run of revision 3418206 beside the one with the capacitor. The slow and fast corners,
+the crossed corners of the cgcomp bench, the start-up and the cold start
+were not rerun with the capacitor.
 
 Start-up run past its time-out
 ------------------------------

@@ -77,4 +77,10 @@ xkeep_n enable disable VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.6
 xlatch_p disable enable VRECT VRECT sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum
 xlatch_n disable enable VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum
 
+* Load the enable node
+* At high VRECT the reset can start during a conduction, and sense and enable then regenerate
+* through xreset_a and xforce faster than the 0.5 ns simulation step. PSP103's Newton iterates
+* ran to NaN there, so the node carries more than its 10 fF floor.
+xenable_cap enable VSS cap_cmim w=5u l=5u ; 38 fF, twice the node's own, holds the loop gain a step below 0.6
+
 .ends cgcomp
