@@ -457,6 +457,18 @@ VRECT 2.9 V (supply 60.5 uA instead of 58.0 uA) and 3.66 ns instead of
      - 59.6 mV (59.5 mV without)
      - 3.00 V (3.00 V without)
      - 24 us, 1360 CPU-s
+   * - 70 C, 3.0 V peak
+     - 1.045 V (1.045 V without)
+     - 44.2 % (45.0 % without)
+     - 60.9 mV (61.2 mV without)
+     - 3.15 V (3.15 V without)
+     - 22 us, 1206 CPU-s
+   * - slow, 0 C, 3.0 V peak
+     - 1.053 V (1.054 V without)
+     - 44.4 % (45.7 % without)
+     - 59.0 mV (59.8 mV without)
+     - 3.00 V (3.00 V without)
+     - 23 us, 1265 CPU-s
    * - 27 C, 1.8 V peak
      - 1.012 V (1.012 V without)
      - 59.3 % (59.1 % without)
@@ -464,11 +476,15 @@ VRECT 2.9 V (supply 60.5 uA instead of 58.0 uA) and 3.66 ns instead of
      - 2.26 V (2.26 V without)
      - 10 us, 410 CPU-s (450 CPU-s without)
 
-The figures without the capacitor at 0 C are those of the sign-off run of
-revision 9d68a6d, whose netlists are the same, and at 1.8 V peak those of a
-run of revision 3418206 beside the one with the capacitor. The slow and fast corners,
-the crossed corners of the cgcomp bench, the start-up and the cold start
-were not rerun with the capacitor.
+Rows are at tt unless named. The figures without the capacitor at 3.0 V peak
+are those of the sign-off run of revision 9d68a6d, whose netlists are the
+same, and at 1.8 V peak those of a run of revision 3418206 beside the one with
+the capacitor. At 3.0 V peak the efficiency is 0.7 to 1.3 points lower with
+the capacitor. The switch's gate now stays below half of VRECT for about 0.4
+ns after COILP falls below VRECT, so some current flows back, but the loss was
+not split by cause. The fast corner, the other loop points, the crossed
+corners of the cgcomp bench, the start-up and the cold start were not rerun
+with the capacitor.
 
 Start-up run past its time-out
 ------------------------------
