@@ -25,7 +25,7 @@ Iidle vrect 0 {idle_ua * 1u}
 
 .control
 set num_threads=1
-save vrect coilp coiln xrect.well_p xrect.well_n
+save vrect coilp coiln xrect.well_p xrect.well_n xrect.middle_p xrect.middle_n
 op
 
 * Run until VRECT passes its finish level
@@ -57,7 +57,38 @@ let forward_other = vecmax(forward_n)
 if forward_other > forward
   let forward = forward_other
 end
+
+* Take the start pair's middle nodes too, which sit in the same wells
+let middle_p = v(xrect.middle_p) - v(xrect.well_p)
+let middle_n = v(xrect.middle_n) - v(xrect.well_n)
+let forward_other = vecmax(middle_p)
+if forward_other > forward
+  let forward = forward_other
+end
+let forward_other = vecmax(middle_n)
+if forward_other > forward
+  let forward = forward_other
+end
 echo "well_forward_v = $&forward"
+
+* Repeat it from the second coil period on
+* The wells start at 0 V, and on the first rising edge only their junctions and
+* capacitances lift them, so that edge is kept apart.
+meas tran late_p max forward_p from=0.1u
+meas tran late_n max forward_n from=0.1u
+meas tran late_middle_p max middle_p from=0.1u
+meas tran late_middle_n max middle_n from=0.1u
+let late = late_p
+if late_n > late
+  let late = late_n
+end
+if late_middle_p > late
+  let late = late_middle_p
+end
+if late_middle_n > late
+  let late = late_middle_n
+end
+echo "well_forward_late_v = $&late"
 
 * Report the run
 let run_end = time[length(time) - 1] * 1e6

@@ -875,6 +875,144 @@ would cost about 40 CPU-s a simulated microsecond for well over 90 us, and the
 cold starts already end the sign-off run, so the rows stay on the pending list
 with the fast figure.
 
+Rectifier start pair
+--------------------
+
+The rectifier has to charge VRECT from 0 V before its comparators can drive
+the switches. At slow, 0 C and 1.8 V peak the coil-powered detector alone
+stalled at VRECT 0.898 V (rectstart bench, revision 3418206), because above
+about 0.9 V the starved comparator turns its switch off about 25 ns late and
+the reverse current cancels the forward charge. A cross-coupled pMOS pair
+(xstart_p, xstart_n, 600 um each) now charges VRECT from the opposite coil
+end, which holds its gate at VSS for the whole half cycle. Each pair device
+reaches VRECT through a series pMOS (xstart_series_p, xstart_series_n, 900
+um) whose gate is the start flag. Note that the pair also conducts backwards
+on both flanks, so it stalls about 0.3 V below the peak and must leave the
+path before VRECT gets there.
+
+The start flag (node started) rises once a 0.43 rhigh ratio of VRECT passes
+the threshold of one hv nMOS against a 10 Mohm load. The level therefore
+follows the comparators' own threshold across the corners. A hold device
+shorts the top divider segment once the flag is up, which gives the
+hysteresis. The levels below come from DC sweeps of the detector alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Flag rises at
+     - Flag falls at
+     - Pair stall (plan, square law)
+   * - slow
+     - 1.45 V
+     - 1.37 V
+     - about 1.50 V
+   * - tt
+     - 1.30 V
+     - 1.23 V
+     -
+   * - fast
+     - 1.09 V
+     - 1.06 V
+     - about 1.43 V
+
+The series gates couple strongly to the middle nodes, which swing with the
+coil, and at low VRECT the flag's inverter cannot hold them. An 8 pF MIM
+capacitor (xstarted_cap) holds the flag low. Without it the flag rose by
+0.45 V on every half cycle and the series devices limited the pair.
+
+Each switch well is now drained to VRECT only slowly (xwell_pr and xwell_nr,
+0.5/5 um). When the well was drained every low half cycle, COIL had to lift it
+again through the junction until COIL led VRECT by a pMOS threshold, and while
+VRECT was still far below the peak the wells were forward biased by 0.40 to
+0.45 V. The charging devices (xwell_pc and xwell_nc) are 40 um wide so that
+the first coil edges, where VRECT is still 0 V, lift the wells faster.
+
+The rectstart bench gives these figures at 1.8 V peak with the buck idle. Its
+well figure covers the whole run, and a second figure leaves out the first
+coil period, where the wells start at 0 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Unloaded VRECT
+     - 0.95 of it reached
+     - Well forward bias, whole run
+     - Well forward bias, from 0.1 us
+     - CPU
+   * - slow
+     - 1.567 V
+     - 86.7 us
+     - 0.423 V
+     - 0.317 V
+     - 896 CPU-s
+   * - tt
+     - 1.622 V
+     - 89.6 us
+     - 0.384 V
+     - 0.284 V
+     - 912 CPU-s
+   * - fast
+     - 1.641 V
+     - 84.6 us
+     - 0.331 V
+     - 0.216 V
+     - 848 CPU-s
+
+The well forward bias stays above 0.3 V on the first rising coil edge at
+every corner (0.432 V at slow for revision 3418206). There both wells are
+still at 0 V, and the charging devices only conduct once COIL is a pMOS
+threshold above VRECT, so until then the junction carries the charge. A
+threshold-free well charger, gated from the opposite coil end, would pull the
+well below VRECT on the falling flank once VRECT is up, so this was not
+mended.
+
+The rectifier bench at 0.5 mA gives these figures with the start pair in
+place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, coil peak
+     - dc_ratio
+     - rect_loss_uw
+     - Well forward bias
+   * - slow, 2.0 V
+     - 0.857
+     - 353.3
+     - 0.109 V
+   * - tt, 2.0 V
+     - 0.878
+     - 280.6
+     - 0.125 V
+   * - fast, 2.0 V
+     - 0.882
+     - 280.2
+     - 0.146 V
+   * - fast, 3.0 V
+     - 0.888
+     - 478.2
+     - 0.286 V
+
+Before the change the ratio was 0.862 at slow, 0.882 at tt and 0.885 at fast
+(2.0 V peak), and the loss at fast, 3.0 V peak was 504.6 uW with a well
+forward bias of 0.205 V. At fast, 3.0 V peak the start path returns
+0.11 uA on average (0.66 uA at most) from VRECT through the open
+series devices, read from the series devices' channel currents over the
+bench's last 0.5 us.
+
+The slow well drain has a cost at high VRECT. The pair's gate couples the
+opposite coil end into the well, and the weak drain no longer holds the well
+at VRECT, so at fast, 3.0 V peak the well now falls 0.285 V below VRECT
+(0.205 V before, on the COIL side). With the original 4/0.5 um drain devices
+the same deck gives 0.112 V there, and with 2/0.5 um 0.178 V, but the start
+was not rerun with either. The slow start's 0.317 V after the first coil
+period is also above the 0.3 V limit.
+
+The change adds eight MOS devices and removes the two token passive devices,
+six MOS instances in all, with four rhigh resistors and one MIM capacitor.
+
 Test-mode trip read at the start
 --------------------------------
 

@@ -31,7 +31,7 @@ def main():
 
     # Print the figures; a start that never reached the level has no time
     reached = bench.figure(text, "finish_us")
-    for name in ("vrect_end_v", "well_forward_v"):
+    for name in ("vrect_end_v", "well_forward_v", "well_forward_late_v"):
         print(f"{name} = {bench.figure(text, name):.6g}")
     print(f"vrect_unloaded_v = {level:.6g}")
     if full:
