@@ -910,7 +910,7 @@ hysteresis. The levels below come from DC sweeps of the detector alone.
    * - tt
      - 1.30 V
      - 1.23 V
-     -
+     - not given
    * - fast
      - 1.09 V
      - 1.06 V
@@ -919,14 +919,18 @@ hysteresis. The levels below come from DC sweeps of the detector alone.
 The series gates couple strongly to the middle nodes, which swing with the
 coil, and at low VRECT the flag's inverter cannot hold them. An 8 pF MIM
 capacitor (xstarted_cap) holds the flag low. Without it the flag rose by
-0.45 V on every half cycle and the series devices limited the pair.
+0.45 V on every half cycle and the series devices limited the pair. With it
+the flag stays between -0.03 and 0.21 V from 5 us on in a start from 0 V at
+slow, where it rises at VRECT 1.477 V, 81 us into the run.
 
 Each switch well is now drained to VRECT only slowly (xwell_pr and xwell_nr,
 0.5/5 um). When the well was drained every low half cycle, COIL had to lift it
 again through the junction until COIL led VRECT by a pMOS threshold, and while
 VRECT was still far below the peak the wells were forward biased by 0.40 to
-0.45 V. The charging devices (xwell_pc and xwell_nc) are 40 um wide so that
-the first coil edges, where VRECT is still 0 V, lift the wells faster.
+0.46 V. The charging devices (xwell_pc and xwell_nc) are 40 um wide so that
+the first coil edges, where VRECT is still 0 V, lift the wells faster. In
+0.3 us runs from 0 V at slow that edge biased the wells by 0.424 V, against
+0.510 V with the 4 um devices.
 
 The rectstart bench gives these figures at 1.8 V peak with the buck idle. Its
 well figure covers the whole run, and a second figure leaves out the first
@@ -961,7 +965,8 @@ coil period, where the wells start at 0 V.
      - 848 CPU-s
 
 The well forward bias stays above 0.3 V on the first rising coil edge at
-every corner (0.432 V at slow for revision 3418206). There both wells are
+every corner. The whole-run figure was 0.432 V at slow for revision
+3418206. There both wells are
 still at 0 V, and the charging devices only conduct once COIL is a pMOS
 threshold above VRECT, so until then the junction carries the charge. A
 threshold-free well charger, gated from the opposite coil end, would pull the
@@ -998,20 +1003,26 @@ place.
 Before the change the ratio was 0.862 at slow, 0.882 at tt and 0.885 at fast
 (2.0 V peak), and the loss at fast, 3.0 V peak was 504.6 uW with a well
 forward bias of 0.205 V. At fast, 3.0 V peak the start path returns
-0.11 uA on average (0.66 uA at most) from VRECT through the open
-series devices, read from the series devices' channel currents over the
+0.11 uA on average (0.66 uA at most) from VRECT through the series
+devices, which are off, read from the series devices' channel currents over the
 bench's last 0.5 us.
 
 The slow well drain has a cost at high VRECT. The pair's gate couples the
 opposite coil end into the well, and the weak drain no longer holds the well
 at VRECT, so at fast, 3.0 V peak the well now falls 0.285 V below VRECT
-(0.205 V before, on the COIL side). With the original 4/0.5 um drain devices
-the same deck gives 0.112 V there, and with 2/0.5 um 0.178 V, but the start
-was not rerun with either. The slow start's 0.317 V after the first coil
-period is also above the 0.3 V limit.
+(0.205 V before). With the original 4/0.5 um drain devices
+the same deck gives 0.112 V there, and with 2/0.5 um 0.178 V. The slow
+start's 0.317 V after the first coil period is above the 0.3 V limit. In a
+start from 0 V at slow with the waveforms kept (90 us, outside the bench) it
+comes on the COIL side at VRECT 1.24 V, while the pair is in the path. The
+same run with 2/0.5 and 4/0.5 um drain devices reached 1.488 V 4 to 5 us
+sooner, but its wells were forward biased by 0.376 and 0.392 V there, so the
+weak drain was kept. None of the three drain strengths keeps the start
+within 0.3 V, so the coupling from the pair's gate into the well is the open
+item.
 
 The change adds eight MOS devices and removes the two token passive devices,
-six MOS instances in all, with four rhigh resistors and one MIM capacitor.
+a net six MOS instances, with four rhigh resistors and one MIM capacitor.
 
 Test-mode trip read at the start
 --------------------------------
