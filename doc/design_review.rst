@@ -5,7 +5,9 @@ The plan was reviewed before design work by working concrete cases through it.
 Each finding below is kept with its severity, the fix taken into the design (or
 the reason there is none) and the bench or run that now covers it. A second
 reading of the plan added findings 13 to 15. A review of the first cut added
-findings 16 to 27, and a review of the changed plan findings 28 to 32.
+findings 16 to 27, and a review of the changed plan findings 28 to 32. A review
+of the drawn core's landing added findings 33 to 41, and a review of the plan
+changed after it findings 42 to 49.
 
 .. list-table::
    :header-rows: 1
@@ -265,7 +267,8 @@ findings 16 to 27, and a review of the changed plan findings 28 to 32.
    * - 31
      - Comparator tails fed 1:1 from VOUT would draw about 16 uA from VOUT.
      - Minor
-     - Open. No VOUT-referenced tail is built yet.
+     - None needed. The plan now biases the comparator tails from VRECT
+       (finding 49), so no comparator current comes from VOUT.
      - Row control_current.
    * - 32
      - Whole-loop runs passed only with 10 fF a net, not the 3 fF of the
@@ -273,3 +276,144 @@ findings 16 to 27, and a review of the changed plan findings 28 to 32.
      - Minor
      - A 10 fF floor on every net (cshunt).
      - Every loop row reaching its end.
+   * - 33
+     - From VRECT = 0 with the buck idle the rectifier stalled at 0.898 V at
+       slow, 0 C, 1.8 V peak (its unloaded level is 1.57 V), because the
+       starved comparator turned its switch off about 25 ns after COIL fell
+       below VRECT. The whole cold start left VOUT at 0 V at slow.
+     - Serious
+     - A cross-coupled pMOS start pair (600 um a side) charges VRECT from
+       the opposite coil end through a 900 um series pMOS, which a flag set
+       by an rhigh ratio of VRECT against one hv nMOS threshold opens at
+       1.45 V (slow), 1.30 V (tt) and 1.09 V (fast), with 30 to 80 mV of
+       hysteresis. From 0 V the rectifier reaches 0.95 of its unloaded
+       level in 86.7 us (slow), 89.6 us (tt) and 84.6 us (fast); revision
+       3418206 stalled at 0.898 V (slow) and reached 1.514 V of 1.543 V
+       (tt) in 100 us.
+     - Project rows rectstart_time and rectstart_well (rectstart bench, every
+       corner); rows cold_start and cold_start_peak, run to 150 us.
+   * - 34
+     - At VRECT 2.8 V, fast, 0 C the ZCD released LS 9 ns after its turn-on
+       with 33.5 mA flowing, and the HS gate and the damping pMOS then saw
+       3.61 to 3.67 V.
+     - Serious
+     - Open, built in a later step: a blanking ended by the ZCD input's own
+       recovery.
+     - Open: release error and gate stress in the buck bench at VRECT 1.55
+       and 2.9 V, every corner, 0 and 70 C.
+   * - 35
+     - At VRECT 2.8 V, slow, 70 C a correct release still gave 3.57 V on the
+       HS gate from the dead-time undershoot, and the loop at 3.0 V peak had
+       only 40 mV of margin (3.26 V).
+     - Serious
+     - Open, built in a later step with finding 34.
+     - Row hv_stress in the loop; the buck bench's gate-stress row is open.
+   * - 36
+     - loop_settled reads VOUT's burst quantisation (5 to 21 %) whatever the
+       loop does, and VRECT starts off its balance because its start assumes a
+       fixed buck efficiency.
+     - Minor
+     - Open, built in a later step: VRECT judged by its net current over
+       whole pulse periods, VOUT by its burst-start levels, and VRECT started
+       from the buck's measured input current.
+     - Rows loop_settled and loop_settled_full_load, pending.
+   * - 37
+     - The integration setting read the rectifier's efficiency 0.9 points
+       low at fast, 70 C, 3.0 V peak, and 5 to 7 % of charge high at tt,
+       2.0 V peak.
+     - Minor
+     - Open, built in a later step: the comparison at the worst point of
+       each efficiency row.
+     - The design notes, once that comparison is run.
+   * - 38
+     - The same bench list took 684 CPU-min in one sign-off run and 364 in
+       another, so CI's time depends on the machine.
+     - Minor
+     - The run list holds each run to the plan's caps and prints each run's
+       CPU. The loop, start-up, cold-start and test-mode runs are still over
+       their caps.
+     - The run list that CI prints.
+   * - 39
+     - ip/gate.sp gave 46 of its 80 devices no sizing reason, ip/driver.sp
+       none beside its devices, and the bench drivers sit in scripts/.
+     - Minor
+     - Open, done in a later step.
+     - Reading the netlists.
+   * - 40
+     - The test-mode bench's LX figure included LX's start from 0 V, so it
+       read 0.99 V at every corner and could not show a switching event.
+     - Minor
+     - Open, done in a later step: the figure taken after the start,
+       against VOUT.
+     - The test-mode bench.
+   * - 41
+     - make typ stopped at 3.0 V peak with 'timestep too small' at 4.33 us
+       (tt, 27 C) and printed a Python traceback.
+     - Serious
+     - The COILP comparator's enable latch flipped faster than one 0.5 ns
+       step with 18 fF on its nodes, and PSP103's iterates ran to NaN. A
+       38 fF cap_cmim on the enable node holds the loop gain a step under
+       0.6. Command benches end a failed run in one line, and make typ
+       judges as the sign-off does.
+     - make typ; every loop row reaching its end.
+   * - 42
+     - A cross-coupled pMOS start pair stalls about 0.3 V below the peak
+       (about 1.50 V at slow, 1.43 V at fast, 1.8 V peak) and, left in the
+       path, returns 14 to 19 mA at 3.0 V peak.
+     - Serious
+     - The pair leaves the path through its series device between the
+       comparators' working level and its own stall (flag levels in
+       finding 33). At fast, 3.0 V peak, 0.5 mA the path returns 0.11 uA on
+       average (0.66 uA at most), and the rectifier's loss at the pins fell
+       from 504.6 to 478.2 uW.
+     - rectstart at every corner; row efficiency at 3.0 V peak.
+   * - 43
+     - A bench that holds VRECT at fixed levels can pass a rectifier that
+       stalls in its hand-over band.
+     - Serious
+     - The rectstart bench runs the rectifier alone from VRECT = 0 with the
+       buck idle until 0.95 of its unloaded level or 100 us.
+     - Project row rectstart_time at every corner.
+   * - 44
+     - The ZCD blanking had only a lower bound. LS conducts for only about
+       34 ns at slow, VRECT 1.52 V, VOUT 1.10 V, and the buck bench took VOUT
+       from vrail, so it never ran that case.
+     - Serious
+     - Open, built in a later step with finding 34.
+     - Open: the buck bench at VRECT 1.55 and 2.9 V with VOUT as a condition.
+   * - 45
+     - At VRECT 2.9 V an LX undershoot of -0.4 V in the dead time gives
+       exactly 3.30 V on the HS and damping gates, and no run saw VRECT above
+       2.8 V.
+     - Serious
+     - Open, built in a later step with finding 35.
+     - Open: the buck bench's gate-stress row at 2.9 V.
+   * - 46
+     - The plan's bench caps summed to 775 CPU-min, over the 720 that
+       90 minutes on 8 cores give.
+     - Serious
+     - Caps set to about 630 CPU-min with the faults, held in the run list.
+     - The run list that CI prints, and CI's wall time.
+   * - 47
+     - A returning field pulses the buck backwards while VRECT is below VOUT.
+     - Minor
+     - Open, built in a later step: HS enabled only while VRECT exceeds VOUT
+       by a pMOS threshold.
+     - Open: a field-return case beside the cold start.
+   * - 48
+     - The start path can forward-bias the switch wells, since the well
+       switches tie a well only once COIL and VRECT differ by a threshold.
+     - Minor
+     - Open. The well chargers are 40 um and the well drains weak, which
+       brought the start's well bias from 0.432 V to 0.331 to 0.423 V. The
+       first rising coil edge charges the wells through the source junction
+       until COIL leads VRECT by a pMOS threshold, so the row stays pending
+       with its attempts in the design notes.
+     - Project row rectstart_well at every corner.
+   * - 49
+     - The plan asked for a comparator tail from VOUT in one row and
+       assumed it in its loss table, while the design biases it from VRECT.
+     - Minor
+     - The plan now biases the tails from VRECT and cites the measured
+       efficiency at 3.0 V peak.
+     - Row efficiency.
