@@ -1138,6 +1138,40 @@ weak drain was kept. None of the three drain strengths keeps the start
 within 0.3 V, so the coupling from the pair's gate into the well is the open
 item.
 
+The attempts on the well forward bias so far, each from a start from 0 V at
+slow, 1.8 V peak (rectstart bench or the same deck with its waveforms kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Whole run
+     - After the first coil period
+   * - Revision 3418206 (4 um chargers, 4/0.5 um drains, no start pair)
+     - 0.432 V
+     - not taken
+   * - Start pair with the 4 um chargers and 0.5/5 um drains
+     - 0.510 V
+     - not taken
+   * - 40 um chargers, first coil edge alone (0.3 us run)
+     - 0.424 V
+     - not taken
+   * - 40 um chargers, 4/0.5 um drains
+     - not taken
+     - 0.392 V
+   * - 40 um chargers, 2/0.5 um drains
+     - not taken
+     - 0.376 V
+   * - 40 um chargers, 0.5/5 um drains (this revision)
+     - 0.423 V
+     - 0.317 V
+
+The whole-run figure is set by the first rising coil edge. Until COIL leads
+VRECT (still 0 V) by a pMOS threshold, no device can lift the wells, so the
+source junction of every switch and start device carries the wells' charging
+current, and it needs about 0.3 to 0.4 V of forward bias to do so at 10 MHz.
+The row rectstart_well stays on the pending list with these figures.
+
 The change adds eight MOS devices and removes the two token passive devices,
 a net six MOS instances, with four rhigh resistors and one MIM capacitor.
 

@@ -85,10 +85,11 @@ bond pads. The design notes give the reasons and what the settings cost.
 
 | command | what it does |
 |---|---|
-| `make typ` | the closed loop at the typical corner, with its results table |
+| `make typ` | the closed loop at the typical corner, 27 C, with its results table; it passes when every row is measured and each missed row is on the pending list |
 | `make test` | builds the logic and the core layout, runs the unit tests, then `signoff run` on each configuration |
 | `make corners SEED=7` | every transistor bench at the slow and fast corners, mismatch seed 7 |
 | `make crossings` | each block bench at the crossed corners and each self-biased block's start-up, with both tables (`BENCHES="cgcomp buck"` reruns some) |
+| `make rectstart` | the rectifier alone from VRECT = 0 for 150 us at the crossed corners (1.8 V peak) and at slow for 2.2 and 3.0 V peak, with VRECT at 40, 90 and 150 us |
 | `make testmode CORNER=slow` | the test-mode trip at one corner |
 | `make sweeps` | the gm/ID tables in build/sweeps |
 | `make logic` | the logic's self-checking bench and reset test in Icarus |
