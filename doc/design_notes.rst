@@ -1007,6 +1007,37 @@ um) whose gate is the start flag. Note that the pair also conducts backwards
 on both flanks, so it stalls about 0.3 V below the peak and must leave the
 path before VRECT gets there.
 
+The rectstart bench fails on the rectifier of revision 3418206 at both
+corners where it was run (``signoff sim signoff/postcoilregulator.toml
+rectstart``, 1.8 V peak, buck idle at 5 uA, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Unloaded VRECT
+     - Finish level (0.95 of it)
+     - VRECT at 100 us
+     - Well forward bias
+     - CPU
+   * - slow
+     - 1.571 V
+     - 1.492 V
+     - 0.898 V (stalled)
+     - 0.432 V
+     - 804 CPU-s
+   * - tt
+     - 1.625 V
+     - 1.543 V
+     - 1.515 V
+     - 0.400 V
+     - 968 CPU-s
+
+The comparators were kept running below the flag level. With VRECT held at
+0.9 V at slow, turning them off raised the net charging current from 1.46 to
+2.14 mA, but from 1.0 V up they add charge, so they drive the switches from
+below the 1.15 V of the plan there.
+
 The start flag (node started) rises once a 0.43 rhigh ratio of VRECT passes
 the threshold of one hv nMOS against a 10 Mohm load. The level therefore
 follows the comparators' own threshold across the corners. A hold device
