@@ -961,9 +961,9 @@ Cold start, the attempts so far
 -------------------------------
 
 The cold-start rows (VOUT from 0 to 0.84 V into 2 kohm with VRECT and VOUT
-starting at 0 V, 150 us allowed) have a figure only at fast. The rectifier's
-own start from 0 V takes most of the time, so each attempt so far was made
-there.
+starting at 0 V, 150 us allowed) had a figure only at fast until the start
+pair (next section). The rectifier's own start from 0 V takes most of the
+time, so each attempt was made there.
 
 .. list-table::
    :header-rows: 1
@@ -983,14 +983,48 @@ there.
    * - Switch split of this revision
      - 1.0 V at 40.9 us, 1.4 V at 87.6 us, 1.529 V at 150 us (1.514 V before the split, same bench); 0.86 of the peak (1.548 V) not reached
      - sign-off run
+   * - Start pair (cross-coupled pMOS pair behind a flagged series pMOS)
+     - 0.95 of its unloaded level at 89.6 us (rectstart bench, 1.567 to 1.641 V unloaded)
+     - 73.2 us at tt, 82.1 us at slow, 69.1 us at fast
 
-In coldstart_rect VRECT reaches 1.0 V in about 41 us and needs another 47 to
-51 us for the next 0.4 V. Why the rise slows above 1 V was not studied. The cold-start
-bench ends at 90 us, where the sign-off run of revision bd1839e found 78.1 us
-at fast and no crossing at tt and slow. A run long enough for tt and slow
-would cost about 40 CPU-s a simulated microsecond for well over 90 us, and the
-cold starts already end the sign-off run, so the rows stay on the pending list
-with the fast figure.
+Before the start pair, VRECT in coldstart_rect reached 1.0 V in about 41 us
+and needed another 47 to 51 us for the next 0.4 V. The cold-start bench then
+ended at 90 us, where the sign-off run of revision bd1839e found 78.1 us at
+fast and no crossing at tt and slow.
+
+With the start pair the bench runs, as the plan says, to 5 us past the first
+skip decision or to 150 us. The whole cold start then meets both rows at
+every corner (``signoff sim signoff/postcoilregulator.toml coldstart`` at each
+corner with the start pair in place, schematic blocks with the extracted
+core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VOUT at 0.84 V
+     - VOUT peak
+     - Simulated
+     - CPU
+   * - slow
+     - 82.1 us
+     - 1.034 V
+     - 135 us
+     - 5528 CPU-s
+   * - tt
+     - 73.2 us
+     - 1.019 V
+     - 117 us
+     - 4790 CPU-s
+   * - fast
+     - 69.1 us
+     - 0.961 V
+     - 94 us
+     - 3937 CPU-s
+
+The CPU figures come from this machine with four runs at a time. They are
+above the plan's 40 CPU-minutes a run. The clean-clone CI run of revision
+ceb9931 met both rows at every corner too.
 
 Rectifier start pair
 --------------------
@@ -1120,6 +1154,94 @@ threshold above VRECT, so until then the junction carries the charge. A
 threshold-free well charger, gated from the opposite coil end, would pull the
 well below VRECT on the falling flank once VRECT is up, so this was not
 mended.
+
+``make rectstart`` runs the same deck for 150 us at the crossed corners
+(1.8 V peak) and at slow for 2.2 and 3.0 V peak, four runs at a time, one
+ngspice thread each (schematic). The finish level is 0.95 of the unloaded
+VRECT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Coil peak
+     - Unloaded VRECT
+     - Finish level
+     - VRECT at 40 us
+     - VRECT at 90 us
+     - VRECT at 150 us
+     - Well forward bias
+   * - slow_low
+     - 1.8 V
+     - 1.568 V
+     - 1.489 V
+     - 1.045 V
+     - 1.494 V
+     - 1.550 V
+     - 0.423 V
+   * - fast_low
+     - 1.8 V
+     - 1.641 V
+     - 1.559 V
+     - 1.283 V
+     - 1.571 V
+     - 1.629 V
+     - 0.331 V
+   * - ss_bcs_0
+     - 1.8 V
+     - 1.612 V
+     - 1.531 V
+     - 1.037 V
+     - 1.502 V
+     - 1.586 V
+     - 0.422 V
+   * - ss_bcs_70
+     - 1.8 V
+     - 1.611 V
+     - 1.530 V
+     - 0.996 V
+     - 1.474 V
+     - 1.575 V
+     - 0.382 V
+   * - ff_wcs_0
+     - 1.8 V
+     - 1.627 V
+     - 1.546 V
+     - 1.367 V
+     - 1.582 V
+     - 1.623 V
+     - 0.372 V
+   * - ff_wcs_70
+     - 1.8 V
+     - 1.615 V
+     - 1.534 V
+     - 1.263 V
+     - 1.541 V
+     - 1.603 V
+     - 0.332 V
+   * - slow
+     - 2.2 V
+     - 2.012 V
+     - 1.911 V
+     - 1.717 V
+     - 1.964 V
+     - 2.007 V
+     - 0.431 V
+   * - slow
+     - 3.0 V
+     - 2.768 V
+     - 2.630 V
+     - 2.481 V
+     - 2.695 V
+     - 2.751 V
+     - 0.450 V
+
+Every point passes its finish level within 150 us. At ss_bcs_0 and
+ss_bcs_70 (slow transistors with the fast passives) VRECT is still below it
+at 90 us, so the start there may take more than the project row's 100 us;
+the deck prints no start time in this mode, and these crossings are not
+locked corners. The well forward bias is above 0.3 V at every point, as at
+the locked corners, and highest at slow, 3.0 V peak (0.450 V).
 
 The rectifier bench at 0.5 mA gives these figures with the start pair in
 place.
@@ -1268,6 +1390,15 @@ Loop runs took 617 to 964 CPU-s at 1.8 and 2.2 V peak and 1375 to 1944 at
 to 3371 for their 90 us (3600), test-mode runs 1409 to 1479 (1200), set-point
 samples at most 14 CPU-s (15) and the 31 buck runs 78 CPU-s each. The cold
 starts began 30 minutes into the run and the last test-mode run ended it.
+
+The clean-clone CI run of revision ceb9931, with the start pair and cold
+starts of up to 150 us, took 50 minutes on its host, and its run list summed
+to 336 CPU-minutes. That host runs the same decks about twice as fast as the
+machine of the runs above: the rectstart runs took 378 to 396 CPU-s there
+against 848 to 912 CPU-s here, start-ups 938 to 1269 CPU-s (1800 budgeted),
+test-mode runs 645 to 662 (900) and loop runs at 3.0 V peak, tt, 580 and 682
+(720). The loop run at fast, 0 C, 3.0 V peak was over its 720 CPU-s there.
+The part of that run's output on record does not give the cold starts' CPU.
 
 
 Crossed corners

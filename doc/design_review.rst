@@ -249,12 +249,13 @@ changed after it findings 42 to 49.
    * - 29
      - With 300 um run switches alone the cold start takes about 190 us.
      - Serious
-     - Open. The switch split keeps the whole 660 um a side in the cold
-       start, driven by the coil-powered detector. The rectifier alone
-       (coldstart_rect, tt) reaches 1.4 V in 87.6 us but not 0.86 of the peak
-       in 150 us; the whole cold start reaches 0.84 V at fast in 77.1 us and
-       not at tt and slow in the bench's 90 us. The four attempts are in the
-       design notes.
+     - The switch split keeps the whole 660 um a side in the cold start,
+       driven by the coil-powered detector, and the start pair of finding 33
+       charges VRECT until the comparators can drive. The bench runs to 5 us
+       past the first skip decision or 150 us. The whole cold start reaches
+       0.84 V in 82.1 us (slow), 73.2 us (tt) and 69.1 us (fast), with VOUT
+       peaks of 1.034, 1.019 and 0.961 V (``signoff sim`` runs, schematic
+       blocks, extracted core). The attempts are in the design notes.
      - Rows cold_start and cold_start_peak.
    * - 30
      - The ZCD's mismatch (about 27 ns at 3 sigma) and an nMOS damping switch
