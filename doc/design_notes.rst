@@ -1023,8 +1023,9 @@ core):
      - 3937 CPU-s
 
 The CPU figures come from this machine with four runs at a time. They are
-above the plan's 40 CPU-minutes a run. The clean-clone CI run of revision
-ceb9931 met both rows at every corner too.
+above the plan's 40 CPU-minutes a run. The clean-clone CI runs of revisions
+ceb9931 and d8a7232 met both rows at every corner too, with the same times
+and peaks; in the second the three runs took 1622 to 2439 CPU-s.
 
 Rectifier start pair
 --------------------
@@ -1399,6 +1400,17 @@ against 848 to 912 CPU-s here, start-ups 938 to 1269 CPU-s (1800 budgeted),
 test-mode runs 645 to 662 (900) and loop runs at 3.0 V peak, tt, 580 and 682
 (720). The loop run at fast, 0 C, 3.0 V peak was over its 720 CPU-s there.
 The part of that run's output on record does not give the cold starts' CPU.
+
+The clean-clone CI run of revision d8a7232 on this machine took 54 minutes
+(3262 s) and its run list summed to 352 CPU-minutes. Cold starts took 1622
+CPU-s at fast, 2094 at tt and 2439 at slow for 94, 117 and 135 us (2400
+budgeted a run), rectstart runs 402 to 426 (600), start-ups 982 to 1316
+(1800), test-mode runs 655 to 694 (900), loop runs 273 to 419 CPU-s at 1.8
+and 2.2 V peak and 580 to 790 at 3.0 V peak (720), the 31 buck runs 34 CPU-s
+each. Two runs went over their caps: the loop at fast, 0 C, 3.0 V peak by 70
+CPU-s (39.4 us simulated, 19 us of it the two pulse periods) and the cold
+start at slow by 39 CPU-s. The loop bench's 15 runs took 115 of their 180
+CPU-minutes and the three cold starts 103 of their 120.
 
 
 Crossed corners
