@@ -984,7 +984,7 @@ time, so each attempt was made there.
      - 1.0 V at 40.9 us, 1.4 V at 87.6 us, 1.529 V at 150 us (1.514 V before the split, same bench); 0.86 of the peak (1.548 V) not reached
      - sign-off run
    * - Start pair (cross-coupled pMOS pair behind a flagged series pMOS)
-     - 0.95 of its unloaded level at 89.6 us (rectstart bench, 1.567 to 1.641 V unloaded)
+     - 0.95 of its unloaded level at 89.6 us (rectstart bench, ``signoff sim`` at tt, schematic; 89.7 us in the d8a7232 CI run; 1.567 to 1.641 V unloaded over the corners)
      - 73.2 us at tt, 82.1 us at slow, 69.1 us at fast
 
 Before the start pair, VRECT in coldstart_rect reached 1.0 V in about 41 us
@@ -1394,11 +1394,12 @@ starts began 30 minutes into the run and the last test-mode run ended it.
 
 The clean-clone CI run of revision ceb9931, with the start pair and cold
 starts of up to 150 us, took 50 minutes on its host, and its run list summed
-to 336 CPU-minutes. That host runs the same decks about twice as fast as the
-machine of the runs above: the rectstart runs took 378 to 396 CPU-s there
-against 848 to 912 CPU-s here, start-ups 938 to 1269 CPU-s (1800 budgeted),
-test-mode runs 645 to 662 (900) and loop runs at 3.0 V peak, tt, 580 and 682
-(720). The loop run at fast, 0 C, 3.0 V peak was over its 720 CPU-s there.
+to 336 CPU-minutes. The rectstart runs took 378 to 396 CPU-s there against
+848 to 912 CPU-s in the four-at-a-time ``signoff sim`` runs on this machine;
+the d8a7232 run below, with nothing else running, shows this machine at about
+the host's speed. On the host, start-ups took 938 to 1269 CPU-s (1800
+budgeted), test-mode runs 645 to 662 (900) and loop runs at 3.0 V peak, tt,
+580 and 682 (720). The loop run at fast, 0 C, 3.0 V peak was over its 720 CPU-s there.
 The part of that run's output on record does not give the cold starts' CPU.
 
 The clean-clone CI run of revision d8a7232 on this machine took 54 minutes
