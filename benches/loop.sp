@@ -21,9 +21,10 @@ cpadp coilp 0 1p
 cpadn coiln 0 1p
 
 * Phases through 100 ohm
+* PH2 is high from 110 to 890 ns unless a row sets its high time.
 vph1 ph1s 0 PULSE(0 {vdd} 0 2n 2n 98n 1u)
 rph1 ph1s ph1 100
-vph2 ph2s 0 PULSE(0 {vdd} 110n 2n 2n 778n 1u)
+vph2 ph2s 0 PULSE(0 {vdd} 110n 2n 2n {ph2_high - 2n} 1u)
 rph2 ph2s ph2 100
 vtest tests 0 0
 rtest tests test 100

@@ -589,6 +589,106 @@ its cycles moved by 1 us, the slow column from a run of the present bench.
 Before this change the release left 3.4 mA of reverse current at 2.8 V and
 5.4 mA at 1.55 V (tt). The buck gained 16 MOS instances.
 
+ZCD release at the LS turn-on
+-----------------------------
+
+At fast, 0 C, 3.0 V peak, once VRECT had settled near 2.75 V, the ZCD let LS go
+about 10 ns after its turn-on at every pulse, with most of the 38 mA peak
+still flowing; the rest freewheeled on the LS body diode with LX near -0.9 V,
+and the HS gate saw 3.64 V against its drain. Cause: while HS conducts, XNA's
+source sits on LX at VRECT and its channel is off. When LX falls at the HS
+turn-off, XNA's channel forms, and the gate charge it needs pulls VG down by
+about 0.11 V for a few ns. Once the LSG sense inverter ends the blanking, OA
+rises on the weakened XNA and Z fires. It is a race: in the buck bench at
+fast, 0 C, VRECT 2.75 V it fires at VOUT 1.015 V and above, not at 0.95 V, and
+at 0.99 V in the second of two pulses only. The loop bench's phases (PH2 high
+780 ns) settle VOUT at 0.997 V there, and its loop at VRECT 2.75 V showed no
+early release (43.1 % with the window from 5 us, 43.6 % from 30 us). With PH2
+high for 400 ns the loop settles near 1.016 V, and there it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop, fast, 0 C, 3.0 V peak, 0.5 mA, VRECT from 2.75 V, PH2 high 400 ns
+     - efficiency
+     - mean VOUT
+     - gate stress
+     - LS conduction a pulse
+   * - ZCD of revision 109df94
+     - 39.25 %
+     - 1.017 V
+     - 3.64 V
+     - 10 ns
+   * - ZCD now
+     - 44.09 %
+     - 1.022 V
+     - 3.27 V
+     - 146 ns
+
+Both rows are ``signoff sim ... loop --corner fast`` runs of the project row
+efficiency_settled, which keeps the case: VRECT from 2.75 V, the window from
+25 us (two whole pulse periods, 25 to 42 us and 29 to 50 us), schematic blocks
+with the extracted core. They took 1160 and 1379 CPU-s. Fix: XNA's source
+joins LX through XSA, a 40 um switch driven by LSG, and XSP holds it at VSS
+while LS is off, so XNA's channel stays formed through the HS pulse and the LX
+fall draws no charge from VG (VG moves by under 10 mV at LS turn-on). XSB, a
+copy of XSA with its gate at VRECT, sits in the reference branch. With the kick
+gone, the trip's trim had to move: part of XRB became an rsil resistor (XRS,
++3100 ppm/K), whose rise with temperature offsets the width offset's; with XRB
+all rppd the release was 7 to 17 ns late at 0 C and 7 to 15 ns early at 70 C
+(VRECT 2.75 V). XNA is now 27.85 um, 0.5 % narrower than before, which centres
+the release error's mismatch spread at slow, VRECT 1.55 V (at 28 um it read
+-12.5 to +15.1 ns, past the row's 15 ns).
+
+The release error in the buck bench (schematic), VOUT at the corner's rail, two
+consecutive delivering cycles (``signoff sim ... buck --corner C --at
+temp=0,70 --at vrect=1.55,2.75,2.9 --samples 0``), in ns, with the ZCD of
+revision 109df94 in brackets (the same points of the same bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, temp
+     - VRECT 1.55 V
+     - VRECT 2.75 V
+     - VRECT 2.9 V
+   * - tt, 0 C
+     - +0.5 (-1.0)
+     - -7.3 (+12.3)
+     - +3.9 (+24.5)
+   * - tt, 70 C
+     - +4.7 (+2.2)
+     - -10.5 (-10.6)
+     - -3.8 (-4.1)
+   * - slow, 0 C
+     - -1.6 (+1.3)
+     - -0.9 (+16.5)
+     - +11.9 (+29.8)
+   * - slow, 70 C
+     - +4.5 (+4.3)
+     - -4.1 (-7.4)
+     - +5.3 (+1.5)
+   * - fast, 0 C
+     - +4.6 (-13.7)
+     - -15.5 (-124)
+     - -6.4 (-136)
+   * - fast, 70 C
+     - +7.7 (-6.5)
+     - -18.6 (-114)
+     - -12.9 (-133)
+
+No release falls within the LS turn-on any more. What is left is the
+comparator's own balance of offset against delay: the trip is set a few
+millivolts below zero to cover the comparator's delay, and that delay and LX's
+slope near zero current (0.1 to 0.2 mV/ns) move with the corner. The fast
+corner releases early at high VRECT, with up to 14 ns on the LS body diode
+(fast, 70 C, 2.75 V), and slow, 0 C releases late at 2.9 V (+11.9 ns). A hand
+run of the same bench at VRECT 2.9 V with the rail set to VOUT 0.9 V gave
+-21.4 ns at fast, 70 C. The largest gate stress in the bench is 3.32 V at
+fast, 70 C, 2.9 V, and 3.61 to 3.67 V at slow, 70 C, 2.75 and 2.9 V, where LX
+undershoots in the dead time before LS turns on (design review finding 35),
+as it did before. The ZCD gained three MOS devices and a resistor.
+
 Logic in the closed loop
 ------------------------
 

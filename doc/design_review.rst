@@ -294,20 +294,17 @@ changed after it findings 42 to 49.
      - Project rows rectstart_time and rectstart_well (rectstart bench, every
        corner); rows cold_start and cold_start_peak, run to 150 us.
    * - 34
-     - At VRECT 2.8 V, fast, 0 C the ZCD released LS 9 ns after its turn-on
-       with 33.5 mA flowing, and the HS gate and the damping pMOS then saw
-       3.61 to 3.67 V.
+     - At fast, VRECT 2.75 V, the ZCD released LS about 10 ns after turn-on,
+       leaving the pulse on its body diode.
      - Serious
-     - Open, built in a later step: a blanking ended by the ZCD input's own
-       recovery.
-     - Open: release error and gate stress in the buck bench at VRECT 1.55
-       and 2.9 V, every corner, 0 and 70 C.
+     - XNA's source joins LX only while LS conducts.
+     - Row efficiency_settled; release rows at 2.9 V open.
    * - 35
      - At VRECT 2.8 V, slow, 70 C a correct release still gave 3.57 V on the
        HS gate from the dead-time undershoot, and the loop at 3.0 V peak had
        only 40 mV of margin (3.26 V).
      - Serious
-     - Open, built in a later step with finding 34.
+     - Open, built in a later step.
      - Row hv_stress in the loop; the buck bench's gate-stress row is open.
    * - 36
      - loop_settled reads VOUT's burst quantisation (5 to 21 %) whatever the
@@ -380,7 +377,7 @@ changed after it findings 42 to 49.
        34 ns at slow, VRECT 1.52 V, VOUT 1.10 V, and the buck bench took VOUT
        from vrail, so it never ran that case.
      - Serious
-     - Open, built in a later step with finding 34.
+     - Open, built in a later step.
      - Open: the buck bench at VRECT 1.55 and 2.9 V with VOUT as a condition.
    * - 45
      - At VRECT 2.9 V an LX undershoot of -0.4 V in the dead time gives

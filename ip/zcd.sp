@@ -13,15 +13,22 @@ XPBR PB EN VRECT VRECT sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.
 
 * reference branch, a copy of the input branch with its source near VSS
 XPB VG PB VRECT VRECT sg13_hv_pmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=22.04u pd=8.76u ; copies the bias, matches XPA
-XNB VG VG NB VSS sg13_hv_nmos w=35.64u l=4.2u ng=2 as=12.12p ad=6.77p ps=37u pd=18.58u ; reference diode, 150 um2 for matching
-XRB NB VSS VSS rppd w=2u l=5.24u ; about 0.7 kohm, trims the trip at VRECT 2.8 V
+XNB VG VG NBS VSS sg13_hv_nmos w=35.64u l=4.2u ng=2 as=12.12p ad=6.77p ps=37u pd=18.58u ; reference diode, 150 um2 for matching
+XSB NBS VRECT NB VSS sg13_hv_nmos w=40u l=0.6u ng=2 as=8.16p ad=6.8p ps=49.36u pd=40.68u ; copy of XSA, always on
+XRB NB NB2 VSS rppd w=4u l=6.42u ; 0.43 kohm, trims the trip at high VRECT
+XRS NB2 VSS VSS rsil w=1u l=37.2u ; 0.27 kohm, +3100 ppm/K against the width offset's rise
 XNG VG ENB VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pulls VG down while off
 
-* common-gate input stage, source on LX
-* XNA is drawn 21 % narrower than XNB so it trips below zero, ahead of the release delay.
-* XRB takes back part of that early margin as the bias and the gate speed rise with VRECT.
+* common-gate input stage, source on LX while LS is on
+* XNA is drawn 22 % narrower than XNB so it trips below zero, ahead of the release delay.
+* XRB and XRS take back part of that early margin as the bias and the gate speed rise
+* with VRECT; the width offset grows with temperature, and so does XRS.
+* While LS is off XSP holds XNA's source at VSS, so XNA's channel stays formed and the
+* LX fall at HS turn-off draws no charge from VG.
 XPA OA PB VRECT VRECT sg13_hv_pmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=22.04u pd=8.76u ; matches XPB
-XNA OA VG LX VSS sg13_hv_nmos w=28u l=4.2u ng=2 as=9.52p ad=5.32p ps=29.36u pd=14.76u ; 118 um2, 21 % narrower than XNB
+XNA OA VG SA VSS sg13_hv_nmos w=27.85u l=4.2u ng=2 as=9.47p ad=5.29p ps=29.21u pd=14.69u ; 117 um2, 22 % narrower than XNB
+XSA SA LSG LX VSS sg13_hv_nmos w=40u l=0.6u ng=2 as=8.16p ad=6.8p ps=49.36u pd=40.68u ; joins the source to LX while LS is on, 1 mV at the bias
+XSP SA LSGB VSS VSS sg13_hv_nmos w=10u l=0.6u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; holds the source at VSS while LS is off
 XNAR OA LSGB VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds OA low until LS is on
 XNAE OA ENB VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds OA low while off
 
@@ -32,8 +39,7 @@ XPCR OC LSG VRECT VRECT sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2
 XPCE OC EN VRECT VRECT sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; presets OC high while off
 
 * low-side gate sense
-* The LS turn-on draws charge from VG through XNA's gate, so LSGB falls slowly and keeps
-* the output blanked until VG has recovered.
+* LSGB falls slowly and blanks the output for the first few ns of LS conduction.
 XPL LSGB LSG VRECT VRECT sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter
 XNL LSGB LSG VSS VSS sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, slow LSGB fall
 

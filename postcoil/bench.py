@@ -28,6 +28,12 @@ def condition(name):
     return float(environment(f"SIGNOFF_{name.upper()}"))
 
 
+def optional_condition(name):
+    """A condition that a row may set, as a float, or None where none is set."""
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    return float(value) if value else None
+
+
 def render(template, params, tokens):
     """Deck text: signoff's header and cells, our parameters, then the template.
 

@@ -33,3 +33,13 @@ def test_finished_bench_does_not_exit():
     ran = []
     bench.main("rectstart", lambda: ran.append(True))
     assert ran == [True]
+
+
+def test_optional_condition(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VRECT_START", raising=False)
+    assert bench.optional_condition("vrect_start") is None
+    monkeypatch.setenv("SIGNOFF_VRECT_START", "2.75")
+    assert bench.optional_condition("vrect_start") == 2.75
+    monkeypatch.setenv("SIGNOFF_VRECT_START", "2.75 V")
+    with pytest.raises(ValueError):
+        bench.optional_condition("vrect_start")
