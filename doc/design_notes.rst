@@ -697,6 +697,28 @@ cycle, so every closed-loop bench runs the gate-level netlist of the logic on
 the kit's cell SPICE, which is also what the silicon does at low VOUT. The
 d_cosim build is kept and checked by its own bench (logic_cosim).
 
+TRIP unknown after a quiet start
+--------------------------------
+
+The register behind TRIP was cleared on the event ``negedge TEST`` only. In
+Icarus, with TEST held low from time zero by a declaration initializer (no
+edge), ABOVE rising at 1 ns, TEST at 6 ns and PH1 first at 16 ns, TRIP read x
+from 6 to 15 ns, while the gate-level netlist, whose flop is held in reset at
+TEST's level, read 0. The reset test missed it because its instances either
+drove TEST from an initial block, whose x-to-0 step counts as an edge, or never
+raised TEST. The reset test now has that case (instance ``held``); on the
+control logic before the fix it counted 10 unknown outputs. Fix: the
+register's clear is ``clear_n``, a copy of TEST made by an ``always_comb``
+block, which runs once at time zero after the register's ``always_ff`` block
+has started, so the clear sees TEST's level at time zero as an edge. The
+synthesized netlist is the same three cells as before (sg13g2_dfrbpq_1 with
+RESET_B on TEST, and2, or2). Two other repairs were tried first: a declaration
+initializer on the register, which Yosys rejects for the kit's cells
+(unprocessed init attribute), and the register written as two latches, each
+cleared while TEST is low, which Yosys maps to plain latches with their enables
+and data gated by TEST, so at a TEST rise while PH1 is low the second latch
+closes while its data input changes, a race that the flop does not have.
+
 Rectifier comparator current
 ----------------------------
 

@@ -7,7 +7,8 @@ the reason there is none) and the bench or run that now covers it. A second
 reading of the plan added findings 13 to 15. A review of the first cut added
 findings 16 to 27, and a review of the changed plan findings 28 to 32. A review
 of the drawn core's landing added findings 33 to 41, and a review of the plan
-changed after it findings 42 to 49.
+changed after it findings 42 to 49. A fault found later in the landed design
+added finding 50.
 
 .. list-table::
    :header-rows: 1
@@ -415,3 +416,9 @@ changed after it findings 42 to 49.
      - The plan now biases the tails from VRECT and cites the measured
        efficiency at 3.0 V peak.
      - Row efficiency.
+   * - 50
+     - In RTL, TRIP read unknown when TEST, low from time zero with no edge,
+       rose before the first PH1 rise.
+     - Minor
+     - The register's clear is a copy of TEST made at time zero.
+     - Row logic_reset, with that case.

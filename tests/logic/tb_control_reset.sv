@@ -25,6 +25,14 @@ module tb_control_reset;
     wire  quiet_skip;
     wire  quiet_trip;
 
+    // Held: TEST held low from time zero by its initializer, with no edge, and
+    // raised before PH1's first rise; TRIP is read in between
+    logic held_above = 1'b0;
+    logic held_ph1 = 1'b0;
+    logic held_test = 1'b0;
+    wire  held_skip;
+    wire  held_trip;
+
     int unknown_outputs;
     int unknown;
 
@@ -50,6 +58,14 @@ module tb_control_reset;
         .TEST  (quiet_test),
         .SKIP  (quiet_skip),
         .TRIP  (quiet_trip)
+    );
+
+    control held (
+        .ABOVE (held_above),
+        .PH1   (held_ph1),
+        .TEST  (held_test),
+        .SKIP  (held_skip),
+        .TRIP  (held_trip)
     );
 
     // Drive every input from time zero
@@ -88,6 +104,17 @@ module tb_control_reset;
         end
     end
 
+    initial begin
+        #1 held_above = 1'b1;
+        #5 held_test = 1'b1;
+        #10;
+        forever begin
+            held_ph1 = 1'b1;
+            #100 held_ph1 = 1'b0;
+            #900;
+        end
+    end
+
     // Sample the outputs 1 ps after time zero and every 1 ns after that
     initial begin
         $timeformat(-9, 3, " ns", 0);
@@ -95,12 +122,14 @@ module tb_control_reset;
         #0.001;
         for (int sample = 0; sample < SAMPLES; sample++) begin
             unknown = $isunknown(skip) + $isunknown(trip) + $isunknown(idle_skip) +
-                      $isunknown(idle_trip) + $isunknown(quiet_skip) + $isunknown(quiet_trip);
+                      $isunknown(idle_trip) + $isunknown(quiet_skip) + $isunknown(quiet_trip) +
+                      $isunknown(held_skip) + $isunknown(held_trip);
             if (unknown != 0) begin
                 unknown_outputs += unknown;
                 if (unknown_outputs <= 10)
-                    $display("UNKNOWN %0t: SKIP TRIP running %b%b, idle %b%b, quiet %b%b",
-                             $time, skip, trip, idle_skip, idle_trip, quiet_skip, quiet_trip);
+                    $display("UNKNOWN %0t: SKIP TRIP running %b%b, idle %b%b, quiet %b%b, held %b%b",
+                             $time, skip, trip, idle_skip, idle_trip, quiet_skip, quiet_trip,
+                             held_skip, held_trip);
             end
             if ((sample + 1) % 4000 == 0)
                 $display("tb_control_reset: %0d ns sampled, %0d unknown",
