@@ -7,8 +7,8 @@ the reason there is none) and the bench or run that now covers it. A second
 reading of the plan added findings 13 to 15. A review of the first cut added
 findings 16 to 27, and a review of the changed plan findings 28 to 32. A review
 of the drawn core's landing added findings 33 to 41, and a review of the plan
-changed after it findings 42 to 49. A fault found later in the landed design
-added finding 50.
+changed after it findings 42 to 49. Faults found later in the landed design
+added findings 50 and 51.
 
 .. list-table::
    :header-rows: 1
@@ -422,3 +422,8 @@ added finding 50.
      - Minor
      - The register's clear is a copy of TEST made at time zero.
      - Row logic_reset, with that case.
+   * - 51
+     - The README gave no PH2 timing, and LX's range too narrowly.
+     - Minor
+     - The Ports table gives PH2's edges and LX's body-diode range.
+     - README, Ports.

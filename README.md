@@ -111,10 +111,11 @@ bond pads. The design notes give the reasons and what the settings cost.
 |---|---|---|---|
 | COILP, COILN | analog in | ±3.0 V differential | coil terminals, with 127 pF across them on the board |
 | VRECT | analog | 0 to 3.0 V | rectifier output, 200 nF to VSS |
-| LX | analog | about −0.1 V to VRECT + 0.1 V | switch node, 4.7 uH to VOUT |
+| LX | analog | from a body-diode drop below VSS to a body-diode drop above VRECT | switch node, 4.7 uH to VOUT |
 | VOUT | supply | 1.0 V | regulated rail, 100 nF to VSS |
 | VSS | ground | | substrate and return |
-| PH1, PH2 | digital in | 0 to 1.2 V | on-phase and low-side window, 1 MHz |
+| PH1 | digital in | 0 to 1.2 V | on-phase, high for 100 ns of each 1 us |
+| PH2 | digital in | 0 to 1.2 V | latch clock and low-side window, rising 10 ns after PH1 falls and falling 110 ns before PH1 rises, as in every bench but one efficiency case. A PH2 that falls only 10 ns before PH1 rises fails, because every cycle then delivers. The VOUT figures hold for this PH2. |
 | TEST | digital in | VOUT level | holds both switches open |
 | TRIP | digital out | VOUT level | decision registered at PH1 rise, low while TEST is low |
 
