@@ -24,7 +24,7 @@ where the two cross.
 ## Results
 
 The figures below come from one sign-off run of these circuits and benches in
-a clean clone (`.ci/run`, revision d8a7232, 54 minutes on 8 cores), at the
+a clean clone (`.ci/run`, revision 74290f9, 63 minutes on 8 cores), at the
 corners tt (27 C), slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs
 passives), unless a row names its own temperatures. The core (set-point and
 latch) is simulated from its extracted layout; every other block is a
@@ -34,28 +34,29 @@ empty the run gave no figure, and the reason is in `signoff/pending`.
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
 | mean VOUT, 1.8 V peak, 0.5 mA, 0 / 70 C (vout_low, vout_high) | 0.84 to 1.16 V | 1.007 / 1.018 V | 1.028 / 1.052 V | 0.969 / 0.954 V |
-| mean VOUT, 3.0 V peak, 0.5 mA, 0 / 70 C | 0.84 to 1.16 V | 1.032 / 1.045 V | 1.053 / 1.081 V | 0.996 / 0.983 V |
-| efficiency, 1.8 V peak, 0 / 70 C | ≥ 40 % | 57.1 / 58.1 % | 48.9 / 50.7 % | 58.5 / 57.9 % |
-| efficiency, 3.0 V peak, 0 / 70 C | ≥ 40 % | 45.1 / 45.2 % | 45.5 / 45.7 % | 43.4 / 43.4 % |
-| ripple, 3.0 V peak, 0 / 70 C | ≤ 80 mV | 59.5 / 60.8 mV | 58.9 / 63.5 mV | 62.1 / 66.7 mV |
+| mean VOUT, 3.0 V peak, 0.5 mA, 0 / 70 C | 0.84 to 1.16 V | 1.032 / 1.045 V | 1.054 / 1.081 V | 0.996 / 0.983 V |
+| efficiency, 1.8 V peak, 0 / 70 C | ≥ 40 % | 57.1 / 58.0 % | 48.8 / 50.3 % | 58.6 / 58.0 % |
+| efficiency, 3.0 V peak, 0 / 70 C | ≥ 40 % | 45.2 / 45.2 % | 45.7 / 45.7 % | 43.4 / 43.3 % |
+| efficiency, 3.0 V peak, 0 C, VRECT from its settled 2.75 V, window from 25 us, PH2 high 400 ns (project row efficiency_settled) | ≥ 40 % | | | 44.1 % |
+| ripple, 3.0 V peak, 0 / 70 C | ≤ 80 mV | 59.6 / 60.8 mV | 59.2 / 63.5 mV | 61.8 / 66.5 mV |
 | mean VOUT, 2.2 V peak, 1 mA (deliver, deliver_tt) | 0.84 to 1.16 V | 1.012 V | 1.027 V | 0.955 V |
 | rect_ratio, VRECT over peak at 2.0 V, 0.5 mA | ≥ 0.80 | 0.877 | 0.857 | 0.882 |
 | rectifier run's net VRECT capacitor current (project row rect_settled) | ≤ 2 % of the load | 0.18 % | 0.04 % | 0.19 % |
 | start-up to 0.84 V, 1.8 V peak, 2 kohm | ≤ 150 us | 25.2 us | 28.1 us | 22.1 us |
-| start-up peak | ≤ 1.25 V | 1.019 V | 0.989 V | 0.958 V |
-| cold start to 0.84 V, VRECT and VOUT from 0 V | ≤ 150 us | 73.2 us | 82.1 us | 69.1 us |
-| cold-start peak | ≤ 1.25 V | 1.019 V | 1.034 V | 0.961 V |
+| start-up peak | ≤ 1.25 V | 1.018 V | 0.989 V | 0.958 V |
+| cold start to 0.84 V, VRECT and VOUT from 0 V | ≤ 150 us | 73.1 us | 82.1 us | 69.1 us |
+| cold-start peak | ≤ 1.25 V | 1.018 V | 1.034 V | 0.961 V |
 | rectifier alone from 0 V to 0.95 of its unloaded level, 1.8 V peak (project row rectstart_time) | ≤ 100 us | 89.7 us | 87.1 us | 84.6 us |
 | largest well forward bias in that start (project row rectstart_well) | ≤ 0.3 V | 0.384 V | 0.423 V | 0.331 V |
 | test-mode trip against the loop's minimum | ≤ 30 mV | 7.9 mV | 11.1 mV | 8.8 mV |
 | control current from VOUT | ≤ 2 uA | 1.37 uA | | |
 | trip sigma, 0 / 70 C (stretch) | ≤ 53.3 mV | 13.4 / 13.7 mV | | |
 | mean VOUT less / plus 3 sigma (goals) | 0.84 / 1.16 V | 0.913 / 1.122 V | | |
-| gate stress at 3.0 V peak, 0 / 70 C (project row hv_stress) | ≤ 3.3 V | 3.00 / 3.16 V | 3.00 / 3.25 V | 3.00 / 3.21 V |
+| gate stress at 3.0 V peak, 0 / 70 C (project row hv_stress) | ≤ 3.3 V | 3.00 / 3.16 V | 3.00 / 3.25 V | 3.28 / 3.23 V |
 | LS without HS at 3.0 V peak (project row ls_without_hs) | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| ZCD release error, VRECT 1.55 V; 3 sigma of 30 samples (project rows zcd_error, zcd_error_spread) | ±5 ns; ±15 ns | | 1.26 ns; −10.6 to +12.3 ns | |
-| net capacitor current over the loop's window (project row loop_settled) | ≤ 2 % of the load | 11.3 to 23.5 % | 18.0 to 27.6 % | 13.2 to 25.2 % |
-| the same at 2.2 V peak, 1 mA (project row loop_settled_full_load) | ≤ 2 % of the load | 8.6 % | 18.1 % | 17.8 % |
+| ZCD release error, VRECT 1.55 V; 3 sigma of 30 samples (project rows zcd_error, zcd_error_spread) | ±5 ns; ±15 ns | | −1.58 ns; −14.2 to +13.9 ns | |
+| net capacitor current over the loop's window (project row loop_settled) | ≤ 2 % of the load | 11.6 to 23.5 % | 18.4 to 27.6 % | 13.0 to 25.4 % |
+| the same at 2.2 V peak, 1 mA (project row loop_settled_full_load) | ≤ 2 % of the load | 8.6 % | 17.5 % | 17.7 % |
 | logic bench, reset test | 0 | 0, 0 | | |
 | model against transistors, flow slacks and violations | | | | |
 
@@ -66,17 +67,23 @@ mismatch samples at each temperature. The ZCD rows are budgeted at slow,
 0 C only.
 
 The closed loop regulates inside the window at every corner and amplitude,
-with the mismatch spread too, and meets 40 % efficiency at both amplitudes.
-From VRECT and VOUT at 0 V it now reaches 0.84 V within 83 us at every
-corner: a cross-coupled start pair charges VRECT until the comparators can
-drive the switches, and then leaves the path. The open rows are the wells'
-forward bias during that start (0.33 to 0.42 V against 0.3 V), the
-capacitors' net current over the loop's short window, and the model and the
-flow, which are not built yet. In that CI run two runs went over the plan's
-CPU cap a run: the loop at fast, 0 C, 3.0 V peak (790 CPU-s against
-720) and the cold start at slow (2439 CPU-s against 2400); each bench's
-total stays inside its cap. The design notes record each failure met so far
-with its cause and fix.
+with the mismatch spread too, and meets 40 % efficiency at both amplitudes,
+also at fast, 0 C, 3.0 V peak once VRECT has settled (row
+efficiency_settled). From VRECT and VOUT at 0 V it reaches 0.84 V within 83 us
+at every corner: a cross-coupled start pair charges VRECT until the
+comparators can drive the switches, and then leaves the path. The open rows
+are the wells' forward bias during that start (0.33 to 0.42 V against 0.3 V),
+the capacitors' net current over the loop's short window, and the model and
+the flow, which are not built yet. The ZCD no longer releases within the LS
+turn-on, but at VRECT 2.75 to 2.9 V its release still lies between 18.6 ns
+early (fast, 70 C) and 11.9 ns late (slow, 0 C) of zero current in the buck
+bench (schematic, design notes 'ZCD release at the LS turn-on'), against a
+budget of ±5 ns that holds at 1.55 V; the gate stress at fast, 0 C, 3.0 V
+peak (3.28 V) comes from those early releases, with 20 mV of margin. In that
+CI run two runs went over the plan's CPU cap a run: the loop at fast, 0 C,
+3.0 V peak (731 CPU-s against 720) and the efficiency_settled case (1312
+CPU-s for 60.6 us); the loop bench's 16 runs took 130 of its 180 CPU-minutes.
+The design notes record each failure met so far with its cause and fix.
 
 ## Use
 
