@@ -1535,6 +1535,15 @@ CPU-s (39.4 us simulated, 19 us of it the two pulse periods) and the cold
 start at slow by 39 CPU-s. The loop bench's 15 runs took 115 of their 180
 CPU-minutes and the three cold starts 103 of their 120.
 
+The clean-clone CI run of revision 74290f9 on this machine took 63 minutes
+(3776 s) and its run list summed to 355 CPU-minutes. The loop bench has 16
+runs now, the row efficiency_settled's with them: that run simulated 60.6 us
+(VRECT from 2.75 V, two whole pulse periods from 25 us) in 1312 CPU-s, and
+it ended last, so it set the run's end. The loop at fast, 0 C,
+3.0 V peak took 731 CPU-s. Both are over the 720 CPU-s cap a run; the 16 loop
+runs took 130 of their 180 CPU-minutes. Cold starts took 1606, 2039 and 2258
+CPU-s (fast, tt, slow), inside their 2400.
+
 
 Crossed corners
 ---------------
